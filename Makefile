@@ -27,13 +27,35 @@ build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/devices/*.sym) x
 
 # controller
 RTL := rtl/ligaro_ctrl.sv rtl/ligaro_ctrl_cosim.sv
-KIT_CELLS_V := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
+KIT_CELLS_V := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+
+.PHONY: check-ctrl synth-ctrl
+
+# Icarus prints a notice for every ifnone timing path of the kit's cell models, which it does
+# not simulate anyway; those lines are dropped and everything else is shown.
+IVERILOG = iverilog -g2012 -o $@ $(1) 2> $@.log; status=$$?; \
+	grep -v 'ifnone with an edge-sensitive path' $@.log >&2; exit $$status
 
 cosim: build/cosim/ligaro_ctrl.vvp
 
 build/cosim/ligaro_ctrl.vvp: $(RTL)
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ -s ligaro_ctrl_cosim $(RTL) $(KIT_CELLS_V)
+	$(call IVERILOG,-s ligaro_ctrl_cosim $(RTL) $(KIT_CELLS_V))
+
+build/cosim/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/ligaro_ctrl.sv
+	@mkdir -p build/cosim
+	$(call IVERILOG,-s ctrl_tb tests/ctrl_tb.sv rtl/ligaro_ctrl.sv $(KIT_CELLS_V))
+
+check-ctrl: build/cosim/ctrl_tb.vvp
+	vvp -n $<
+
+# Generic synthesis for the flip-flop count. The kit's Liberty is read only to declare sg13g2_lgcp_1.
+synth-ctrl: rtl/ligaro_ctrl.sv
+	@mkdir -p build/yosys
+	TMPDIR=/tmp yosys -q -l build/yosys/ligaro_ctrl.log -p "read_liberty -lib \
+		$(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
+		read_slang rtl/ligaro_ctrl.sv; synth -top ligaro_ctrl; tee -o build/yosys/ligaro_ctrl.stat stat"
+	@grep -E 'DFF|lgcp' build/yosys/ligaro_ctrl.stat
 # end of controller
 
 convert: netlists cosim
@@ -43,7 +65,7 @@ convert: netlists cosim
 sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlists cosim
+test: netlists cosim check-ctrl
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
 

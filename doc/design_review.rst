@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation, and a second
+reading of the plan and the specification added five cases later. The table keeps each finding
+with its failing case, its severity, the fix that went into the design, and the test or run that
+covers it. Where that test or run does not exist yet, the table says so, and the item stands in
+``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 26 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A comparator pair sized for low noise adds 50 to 330 fF to each top plate. With top-plate
+       sampling the full scale would shrink to 1.6 to 1.75 Vppd, so the plus and minus 90 % inputs
+       clip.
+     - serious
+     - Bottom-plate sampling, so input and DAC steps are attenuated alike and the full scale
+       stays 2 VREF whatever the top-plate parasitic.
+     - ``convert`` at every corner (schematic DAC), with its extra frames at plus and minus 100 %
+       that must give codes 0 and 1023 (rows ``full_scale_low`` and ``full_scale_high``).
+       ``sampler`` prints the top-plate capacitance. The extracted DAC is not drawn yet.
+   * - 2
+     - At +90 % input the bridge node falls below ground and turns its reset switch on, moving
+       about 25 LSB of charge.
+     - serious
+     - Bridge nodes reset to vmid (VREF/2) during track, and must stay within -0.1 V and
+       VDD + 0.1 V.
+     - ``convert`` prints the bridge nodes' lowest and highest voltage over conversions at
+       -90 to +100 % at every corner, ff_cold and ss_hot included (row ``bridge_range``).
+   * - 3
+     - About 150 flip-flops clocked at 160 MHz burn 0.56 to 0.96 mW before any data toggles.
+     - serious
+     - Weights, calibration state and output register behind sg13g2_lgcp_1 gates, at most 40
+       flip-flops clocked every cycle.
+     - The controller instantiates the gates. The ``power`` row needs the routed controller's
+       power, which is not built yet (pending), and the flip-flop count is from Yosys only.
+   * - 4
+     - Sixteen readings on a 1 LSB grid leave a grid bias of up to 0.14 LSB, and all 8 seeds pass
+       DNL together only about 30 % of the time.
+     - serious
+     - Half-LSB search resolution, windowed searches, the last comparison repeated on the held
+       residue, most repetitions on C7 and C6.
+     - Not built yet: the model and the calibration sequence are pending, with the noise-free
+       model case of a residue 0.25 LSB from a threshold.
+   * - 5
+     - Rounding calibrated weights to a 1 LSB grid makes codes 511 and 512 up to 1.45 LSB wide.
+     - serious
+     - Redundancy vector resolving half an LSB (240 ... 1, 1/2), rounded only at the output.
+     - The controller computes the code from weights with four fractional bits. The model ramp
+       over 8 seeds is not built yet (pending).
+   * - 6
+     - Calibration starting 800 ns after reset, before the bias has started, stores W7 as 19
+       instead of 12.
+     - serious
+     - The controller waits 336 cycles (2.1 us) after reset before it measures anything.
+     - ``startup`` shows the bias settling at every corner. The logic bench case with a
+       comparator dead for 2 us is not built yet (pending).
+   * - 7
+     - On slow Liberty the DAC moves about 1.6 ns after the falling edge and has 1.5 ns left to
+       settle.
+     - moderate
+     - DAC launch at most 1.5 ns after the falling edge, DAC and preamplifier tau at most 0.25 ns
+       at ss_hot.
+     - ``convert`` prints the settled fraction of the top plates at each evaluation edge, at
+       every corner. The routed controller's delays are not applied yet (second review, case 3).
+   * - 8
+     - A NAND SR latch behind a PMOS-input StrongARM loses the decision 0.3 ns after clk falls.
+     - moderate
+     - NOR SR latch.
+     - ``comparator_hold`` at plus and minus 0.5 LSB, at every corner (row ``comparator_hold``).
+   * - 9
+     - Cross-coupled dummies on the top plates leak 10 to 20 LSB over the hold when fast and hot.
+     - moderate
+     - Bottom-plate sampling leaves no input-connected device on a top plate, and the top-plate
+       switches are short and narrow.
+     - The run at the fast, 125 C, 1.08 V crossing that prints the hold droop is not made yet
+       (pending).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - #
+     - Case
+     - Rule for the design
+     - Status
+   * - 1
+     - The model has no comparator offset, so calibration windows sized for the residue alone
+       clip on a part with a few LSB of offset and store W7 too high.
+     - The model takes each seed's comparator offset from the block simulation, and every
+       calibration window covers the residue plus that offset in both signs.
+     - Not built yet (model, calibration), pending.
+   * - 2
+     - No bench runs calibration on transistors, and nothing orders cal_reset against the
+       capacitor flip, so the residue could drain into vcal.
+     - cal_reset falls at least half a cycle before the flip. A short transistor bench with the
+       real controller measures C2 and C7 on both sides and compares the residues with the model.
+     - Not built yet (calibration sequence), pending.
+   * - 3
+     - The routed controller's clock-to-output delay is in no bench, so DAC settling can fail hot
+       and slow while every row passes.
+     - The 1.5 ns launch budget is split between the controller and bpdrv, the flow constrains
+       clock-to-output with the clock tree, and convert applies the routed slow-corner delays to
+       the co-simulated outputs.
+     - Still open, pending: convert drives the macro through the controller's output cells with
+       bridge edges only.
+   * - 4
+     - Calibration measures the MSB weights against a light LSB segment, so they grow and codes
+       saturate at about 0.964 V.
+     - After calibration every weight, the LSB segment's included, is scaled so that the
+       weights add up to 511.5, and the model checks calibrated codes near both ends.
+     - Not built yet (calibration, model), pending.
+   * - 5
+     - Benches use the schematic DAC with an estimated bridge wire load while the acceptance
+       depends on the extracted one.
+     - convert, sampler, power and the model's block simulations use the extracted cdac at every
+       corner, and a configuration of kind analog holds its DRC, LVS and extracted weights.
+     - Not built yet (cdac layout), pending.
