@@ -69,7 +69,13 @@ xctrl clk rst_n cal_skip comp sample cal_reset comp_en
 + v(data5) v(data6) v(data7) v(data8) v(data9) v(xana.top_p) v(xana.top_n) v(xana.comp_clk)
 + v(xana.xdac.bridge_p) v(xana.xdac.bridge_n)
 
-.tran 20p {tstop}
+* The top plates and bridge nodes float in hold, where the co-simulated controller sits at the
+* operating point, so they are pinned there for the operating point alone.
+.ic v(xana.top_p)=0 v(xana.top_n)=0 v(xana.xdac.bridge_p)=0.5 v(xana.xdac.bridge_n)=0.5
+
+* reltol of 1e-3 halves the run time and moves settled top-plate voltages by about 10 uV
+.option reltol=1e-3
+.tran 50p {tstop} 0 250p
 
 * figures for the control block
 .csparam vdd_cs = {vdd}

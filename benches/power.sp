@@ -45,7 +45,13 @@ xctrl clk rst_n cal_skip comp sample cal_reset comp_en
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 valid cal_done vdd_ctrl 0 ctrl
 
 .save i(vdd) i(vref_src)
-.tran 20p {tstop}
+* The top plates and bridge nodes float in hold, where the co-simulated controller sits at the
+* operating point, so they are pinned there for the operating point alone.
+.ic v(xana.top_p)=0 v(xana.top_n)=0 v(xana.xdac.bridge_p)=0.5 v(xana.xdac.bridge_n)=0.5
+
+* reltol of 1e-3 halves the run time and moves settled top-plate voltages by about 10 uV
+.option reltol=1e-3
+.tran 50p {tstop} 0 250p
 
 * figures for the control block
 .csparam vdd_cs = {vdd}

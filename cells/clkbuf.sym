@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=clk_in dir=in}
+T {clk_in} -75 -6 0 0 0.15 0.15 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=comp_en dir=in}
+T {comp_en} -75 14 0 0 0.15 0.15 {}
+L 7 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=clk dir=out}
+T {clk} 75 -6 0 1 0.15 0.15 {}
+L 7 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=comp_clk dir=out}
+T {comp_clk} 75 14 0 1 0.15 0.15 {}
+L 7 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=vdd dir=inout}
+T {vdd} 75 34 0 1 0.15 0.15 {}
+L 7 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
+T {vss} 75 54 0 1 0.15 0.15 {}
+T {@symname} -40 105 0 0 0.2 0.2 {}
+T {@name} -80 -40 0 0 0.2 0.2 {}
