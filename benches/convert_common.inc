@@ -95,7 +95,8 @@ meas tran bridge_p_high max v(xana.xdac.bridge_p) from=$&treset_cs to=$&tstop_cs
 meas tran bridge_n_high max v(xana.xdac.bridge_n) from=$&treset_cs to=$&tstop_cs
 let bridge_low_v = min(bridge_p_low, bridge_n_low)
 let bridge_high_v = max(bridge_p_high, bridge_n_high)
-print bridge_low_v bridge_high_v
+let bridge_margin_v = min(bridge_low_v + 0.1, vdd_cs + 0.1 - bridge_high_v)
+print bridge_low_v bridge_high_v bridge_margin_v
 
 * records for the post script
 let vin_diff = v(inp) - v(inn)
