@@ -29,6 +29,45 @@ Convert bench too slow
    which halved the time and moved settled top-plate voltages by about 10 uV (checked on a
    100 ns window against reltol = 1e-4). A tt run takes about 4.8 minutes.
 
+Top plates not reset at the sampling instant at ss_hot
+   With a 0.15 um top-plate reset switch the convert bench at ss_hot gave codes 11 and 1010 at
+   minus and plus full scale. The recorded top plates were still 15 to 18 mV apart when
+   ``sample`` fell after a full-scale step, because the switch's time constant with the 560 fF
+   top plate was several nanoseconds. The error is a linear memory of the previous sample, so the
+   sampler's SFDR did not show it. The switch is now 0.6 um wide, which resets in under 1 ns and
+   still leaks only about 0.01 LSB over the hold at 125 C. The same run then gave 0 and 1023.
+
+Sampler
+-------
+
+SFDR of 55 dB at ss_hot
+   The 0.3 um bridge reset NMOS passes vmid with only about 0.58 V of gate drive, so the bridge
+   node did not reach vmid during track and the third harmonic rose. It is now 8 um wide. In hold
+   its source sits at vmid and its gate at 0 V, so it barely leaks.
+
+Boost never started
+   With MPctl stronger than MNstart the two fought at track start and the gate was never
+   boosted. MNstart is now 1 um against 0.5 um for MPctl.
+
+Operating point of the sampler bench at ss_cold
+   Long-channel delay inverters (0.15/0.5 um) stopped the operating point converging at ss_cold.
+   The delay chain now uses minimum-length devices only. The sampler bench also holds cal_reset
+   for its first 5 ns, because in hold the top plates and bridge nodes rest on leakage alone.
+
+Hold rose too late
+   hold came 500 to 800 ps after top_rst, behind three delay inverters and a gate discharge that
+   fought MPgate. One inverter of lead, a 6 um discharge stack, a 1.5 um MPgate and hold taken
+   straight from on_b give 311 ps at tt and 489 ps at ss_cold.
+
+Sampler bench too slow
+   ``.tran 20p`` held the step at 20 ps and a run took over 25 minutes. With a 1 ns print step the
+   sine still keeps steps near 350 ps, and a run takes about 5 minutes at tt. At ss_cold it still
+   takes about 17 minutes.
+
+Measurement scripts accepted nan
+   Tcl's ``string is double`` accepts nan and inf, so a failed simulation could have passed a
+   garbled record to the SFDR. The wrdata reader and ``sfdr::check`` refuse both.
+
 Controller and co-simulation
 ----------------------------
 
@@ -53,6 +92,30 @@ Valid came too early for the code reader
 
 Comparator
 ----------
+
+Late decisions repeat the early ones at ss_cold (open)
+   At ss_cold the convert bench gives 43, 360, 663 and 980 for -90, -30, +30 and +90 % and a line
+   error of 4.2 LSB, and convert_fast gives the same codes at tt. The recorded top plates end a
+   conversion at -90 % 8.3 LSB apart, against 0.5 LSB at tt, and during the first evaluation,
+   before any DAC move, they move by up to 2.8 LSB (0.25 LSB at tt). The hold bench at half an
+   LSB cannot show this.
+
+   The cause is the preamplifier's overdrive recovery. The bleed sinks take 68 % of each branch
+   current, so for an input above about 40 mV the off-side input device carries less than the
+   bleed, that output is pulled to 0 V and its diode turns off. When the residue becomes small
+   again the output climbs back on the little current left over, which takes several
+   nanoseconds at ss_cold with a tail of 17 to 19 uA. At decision 5, 2 ns after the DAC step, the
+   preamplifier still put out +122 mV for an input of -3.4 mV. A comparator-only bench of
+   conversion-like sequences (large first decisions, then half-LSB residues of the other sign,
+   DAC steps launched 1.5 ns after the falling edge) showed 4 wrong late decisions at ss_cold and
+   2 at tt and ff_cold.
+
+   First attempt: rhigh load resistors of about 5.6 kohm in place of the diodes and bleeds, with
+   a 0.25 um input pair to keep the noise at 382 to 481 uV. That bench then showed no wrong
+   decision at any corner, and hold, noise and start-up still passed. It was not taken into the
+   design, because the specification asks for a diode-loaded preamplifier, and it was not run in
+   the whole converter. The next attempt keeps the diode loads and stops them turning off, with
+   a smaller bleed share or a resistor beside each diode.
 
 Bleed ratio drifted over corners
    The bleed sources had 3 um fingers against a bias reference of one 1 um finger, so at ss_cold

@@ -29,7 +29,8 @@ proc wrdata::read {path} {
             error "wrdata: $path line $row has [llength $values] values, expected $columns"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            # string is double takes nan and inf, which no simulation should write
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
                 error "wrdata: $path line $row: '$value' is not a number"
             }
             dict lappend data $name $value

@@ -93,7 +93,7 @@ test sampler-1 "the post script's figures from a written record" -body {
 
 test sampler-2 "a garbled sample in the record fails" -body {
     sampler::figures [file join $cases sfdr_held_garbled.txt]
-} -returnCodes error -match glob -result "*sample 37, '-nan'*"
+} -returnCodes error -match glob -result "*line 39: '-nan' is not a number*"
 
 test sampler-3 "a record without the switched capacitance fails" -body {
     sampler::figures [file join $cases sfdr_held_no_capacitance.txt]

@@ -20,4 +20,8 @@ test wrdata-4 "an unknown vector name fails" -body {
     wrdata::column [wrdata::read [file join $cases wrdata_two_vectors.txt]] v(nothing)
 } -returnCodes error -match glob -result "*no vector*"
 
+test wrdata-5 "a nan that a failed simulation wrote fails" -body {
+    wrdata::read [file join $cases wrdata_nan.txt]
+} -returnCodes error -match glob -result "*'nan' is not a number*"
+
 cleanupTests

@@ -18,7 +18,87 @@ start-up (that sequence is not built yet, see below).
                    ▲ bias (constant-gm, with start-up)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated by
+`signoff run signoff/ligaro.toml` at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
+ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with nominal capacitors and no mismatch.
+The bench that made each figure is named in the first column. Rows of the specification that
+are not met or not built yet are listed in `signoff/pending`.
+
+| figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 0.30 | 4.20 (missed) | 0.30 |
+| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 52, 358, 665, 971 | 43, 360, 663, 980 | 52, 358, 665, 971 |
+| codes at -100 and +100 % (convert) | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | 0, 1023 |
+| bridge-node margin to -0.1 V and VDD + 0.1 V (convert) | at least 0 V | 0.23 | 0.10 | 0.06 | 0.32 |
+| worst DAC residue at an evaluation edge (convert) | | 0.44 LSB | 0.24 LSB | 2.27 LSB | 0.66 LSB |
+| sampler SFDR, 4.9 MHz, 2.0 Vppd (sampler) | at least 66 dB | 107.8 | 107.8 | 89.2 | 108.5 |
+| top-plate capacitance (sampler) | | 559 fF | 613 fF | 613 fF | 505 fF |
+| comparator input noise, estimated from .noise (comparator_noise) | at most 586 uV rms | 437 | 496 | 322 | 408 |
+| comparator decision time at half an LSB (comparator_hold) | | 0.66 ns | 1.07 ns | 1.46 ns | 0.42 ns |
+| comparator hold errors at half an LSB (comparator_hold) | 0 | 0 | 0 | 0 | 0 |
+| bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 48 | 56 | 447 | 0 |
+| analog macro power at 10 MS/s (power) | total at most 800 uW | 122 uW | | | |
+| codes checked in the controller's Icarus testbench (make check-ctrl) | 0 failed | 52,147 passed | | | |
+
+At ss_cold the comparator carries a memory of the large early decisions into the late ones, so
+the line error misses its limit there (see the design notes, under Comparator). The 20 MS/s stretch run
+(convert_fast at 320 MHz, tt) shows the same codes as ss_cold, a line error of 4.20 LSB.
+
+The analog power is the macro alone (VDD 106.7 uW, VREF 14.8 uW at tt). The controller's power
+needs its routed netlist, which is not built yet, so the power row of the specification is open.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | analog in | 2.0 Vppd differential full scale, each input 0 to 1.0 V around 0.5 V |
+| vref | supply in | 1.0 V reference, decoupled on chip by 11 pF |
+| vdd, vss | supply | 1.2 V core supply and ground |
+| clk | in | 160 MHz, one conversion every 16 cycles |
+| rst_n | in | asynchronous reset, active low |
+| cal_skip | in | convert with nominal weights and no calibration |
+| data[9:0] | out | offset-binary code, one frame of latency |
+| valid | out | high for one cycle when data changes |
+| cal_done | out | weights measured and in use (stays low until the calibration is built) |
+
+## How it converts
+
+A frame is 16 cycles of 6.25 ns. The converter tracks from the rising edge of cycle 0 to the
+falling edge of cycle 3. During track the top plates are held at ground, the bridge nodes at vmid,
+and the bottom plates follow the inputs through the bootstrapped fingers. When `sample` falls the
+top-plate switch opens first, then the fingers, then every bottom plate goes to VREF, so the top
+plates sit at (VREF - Vin) times the array's attenuation (0.89 here). The twelve decisions fall in
+cycles 4 to 15. After decision k the capacitor C(k+1) on the side whose top plate is higher goes
+from VREF to ground. The weights of C2 to C12 are 240, 120, 70, 40, 20, 10, 5, 3, 2, 1 and 1/2 LSB,
+so the decisions carry up to 32 LSB of redundancy in the first steps, and the code is
+floor(512 + sum of s(k) W(k+1) + s(12)/4) with s(k) = -1 when top_p was above top_n.
+
+For example, an input of -0.9 V is -460.8 LSB. The first four decisions see the P side higher
+and subtract 240, 120, 70 and 40, which overshoots to -470. The fifth decision sees the N side
+higher and adds 20 back, and the search goes on with -10, -5, +3, +2, -1, +1/2 and a final -1/4,
+ending at -460.75 and code 51. The decision that overshot was corrected by the redundancy of the
+later steps, without any step being larger than the remaining ones. The transistor run gives
+52 for this input, a code above the ideal one, which the straight-line fit takes up.
+
+The start-up weight measurement is not built yet. With cal_skip low the controller waits 336
+cycles for the comparator bias and then converts with the nominal weights, keeping cal_done low.
+The rules that the calibration must follow when it is built are kept with the other open items
+in `signoff/pending` and in the design review.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells as xschem schematics and symbols, with the project's MOS symbols in cells/devices |
+| spice/ | comparator.spice and ligaro_analog.spice above the leaves, and ctrl_cosim.spice, the co-simulated controller with its input and output cells |
+| rtl/ | the controller and its co-simulation wrapper |
+| benches/ | ngspice decks of the sign-off benches |
+| measure/ | Tcl measurements that the benches' post scripts use |
+| tests/ | tcltest suites, the controller's Icarus testbench, test inputs in tests/cases and planted faults in tests/faults |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | the design review and the design notes |
 
 ## Using it
 
