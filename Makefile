@@ -1,5 +1,6 @@
 # Ligaro build: leaf netlists, controller co-simulation, benches and tests
 
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -14,7 +15,7 @@ XSCHEM := HOME=$(CURDIR)/build/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $
 CONFIG := signoff/ligaro.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim convert sim test clean
+.PHONY: all netlists cosim convert sim test crossings clean
 
 all: netlists cosim convert
 
@@ -68,6 +69,22 @@ sim: netlists cosim
 test: netlists cosim check-ctrl
 	tclsh tests/all.tcl
 	signoff run $(CONFIG)
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench at the corners of
+# crossings/crossings.toml, convert's hold droop fast and hot at the low supply, and the whole circuit
+# starting up at ss_cold. Results are recorded in doc/crossings.rst.
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passives_bcs,ff_passives_wcs
+CROSSING_BENCHES := comparator_hold comparator_recovery startup bootstrap_stress bpdrv dac_step
+JOBS ?= 2
+
+crossings: netlists cosim
+	@mkdir -p build/crossings
+	-set -o pipefail; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+		--out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
+	-set -o pipefail; signoff sim crossings/crossings.toml convert --corner ff_hot_lv --out build/crossings/convert \
+		2>&1 | tee build/crossings/convert.log
+	-set -o pipefail; signoff sim crossings/crossings.toml startup_whole --corner ss_cold --out build/crossings/startup_whole \
+		2>&1 | tee build/crossings/startup_whole.log
 
 clean:
 	rm -rf build

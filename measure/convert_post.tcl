@@ -142,6 +142,124 @@ proc convert::settling {data vdd} {
     return $figures
 }
 
+# Hold droop: the top plates hold from each sampling instant to the next track, and no capacitor
+# moves after the last falling edge of the comparator clock in a frame. Their drift from half a
+# nanosecond after that edge to the next track, scaled to the whole hold, in LSB at the top plates
+# (one LSB being the first DAC step over 240), is an upper bound of the leakage droop.
+proc convert::droop {data vdd} {
+    variable weights
+    variable decisions
+    lassign [codes::vectors $data {time sample top_diff comp_clk_v}] times sample top comp_clk
+    set level [expr {$vdd / 2.0}]
+    set period [period $times $comp_clk $level]
+    set instants [codes::crossings $times $sample $level fall]
+    set tracks [codes::crossings $times $sample $level rise]
+    set rises [codes::crossings $times $comp_clk $level rise]
+    set falls [codes::crossings $times $comp_clk $level fall]
+
+    set worst {}
+    foreach instant $instants {
+        set track {}
+        foreach rise $tracks {
+            if {$rise > $instant} {
+                set track $rise
+                break
+            }
+        }
+        set frame_falls {}
+        set first_rise {}
+        foreach fall $falls {
+            if {$fall > $instant && ($track eq {} || $fall < $track)} {
+                lappend frame_falls $fall
+            }
+        }
+        foreach rise $rises {
+            if {$rise > $instant} {
+                set first_rise $rise
+                break
+            }
+        }
+        if {$track eq {} || [llength $frame_falls] != $decisions} {
+            continue
+        }
+        set from [expr {[lindex $frame_falls end] + 0.5e-9}]
+        set to [expr {$track - 0.1e-9}]
+        if {$to - $from < 0.25 * $period} {
+            error "convert: the last low phase before the track at $track s is too short to read a droop"
+        }
+        set before [codes::value_at $times $top [lindex $frame_falls 0]]
+        set after [codes::value_at $times $top [lindex $frame_falls 1]]
+        set lsb [expr {abs($after - $before) / [lindex $weights 0]}]
+        if {$lsb <= 0.0} {
+            error "convert: the first DAC step after $first_rise s is zero"
+        }
+        set drift [expr {[codes::value_at $times $top $to] - [codes::value_at $times $top $from]}]
+        set droop [expr {abs($drift) / ($to - $from) * ($track - $instant) / $lsb}]
+        if {$worst eq {} || $droop > $worst} {
+            set worst $droop
+        }
+    }
+    if {$worst eq {}} {
+        error "convert: no frame has $decisions decisions and a following track"
+    }
+    return [dict create hold_droop_lsb [format %.4f $worst]]
+}
+
+# DAC launch: for every rise of a DAC line, the time since the latest falling edge of the
+# controller's clock. Returns the worst launch and the number of rises seen.
+proc convert::launch {times clock lines level} {
+    set falls [codes::crossings $times $clock $level fall]
+    if {[llength $falls] == 0} {
+        error "convert: the controller's clock never falls"
+    }
+    set worst {}
+    set count 0
+    foreach line $lines {
+        foreach rise [codes::crossings $times $line $level rise] {
+            set edge {}
+            foreach fall $falls {
+                if {$fall > $rise} {
+                    break
+                }
+                set edge $fall
+            }
+            if {$edge eq {}} {
+                error "convert: a DAC line rises at $rise s, before any falling clock edge"
+            }
+            set delay [expr {$rise - $edge}]
+            if {$worst eq {} || $delay > $worst} {
+                set worst $delay
+            }
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "convert: no DAC line ever rises"
+    }
+    return [list $worst $count]
+}
+
+# Launch figures from the deck's second record, at the driver inputs and at the switch gates
+proc convert::launch_figures {path vdd} {
+    set data [wrdata::read $path]
+    set times [wrdata::column $data time]
+    set clock [wrdata::column $data clk_v]
+    set level [expr {$vdd / 2.0}]
+    set figures {}
+    foreach {name prefix} {launch_ctrl ctrl_ launch_dac gate_} {
+        set lines {}
+        foreach side {p n} {
+            foreach index {2 3 4 5 6 7 8 9 10 11 12} {
+                lappend lines [wrdata::column $data $prefix$side$index]
+            }
+        }
+        lassign [launch $times $clock $lines $level] worst count
+        dict set figures ${name}_ns [format %.3f [expr {$worst * 1e9}]]
+        dict set figures ${name}_moves $count
+    }
+    return $figures
+}
+
 proc convert::main {} {
     foreach name {SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} {
@@ -155,6 +273,8 @@ proc convert::main {} {
 
     set figures [codes_figures [codes::frames $data $vdd $frame]]
     set figures [dict merge $figures [settling $data $vdd]]
+    set figures [dict merge $figures [droop $data $vdd]]
+    set figures [dict merge $figures [launch_figures [file join $::env(SIGNOFF_DIR) launch.txt] $vdd]]
     dict for {name value} $figures {
         puts "$name = $value"
     }

@@ -22,14 +22,24 @@ xload_comp comp_core vss cparasitic c=5f
 ain [comp_core cal_skip_core rst_n_core clk_core] [comp_d cal_skip_d rst_n_d clk_d] ctrl_in
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-* The logic has no delays of its own, so the model's output delay stands in for the
-* clock-to-output delay of the flip-flops. Bits go first to last from the top of each vector.
+* The logic has no delays of its own, so the model's output delay stands in for the routed
+* controller's clock tree and clock-to-output delay, estimated from the kit's Liberty of each
+* corner until the routed delays exist: two levels of sg13g2_buf_16 at 0.37 pF and 0.1 ns input
+* slew, the clock inversion of the falling-edge registers (sg13g2_inv_4 at 0.05 pF) and
+* sg13g2_dfrbp_1 clock to Q at 23 fF with 0.17 ns clock slew. The kit has one slow Liberty
+* (1.08 V, 125 C), one typical (1.2 V, 25 C) and one fast (1.32 V, -40 C), so the supply picks
+* the table, and a slow part at -40 C takes the hot figure. The input and output cells are
+* simulated on transistors and are not part of it.
+*   slow 0.48 + 0.14 + 0.46 = 1.08 ns, typical 0.34 + 0.10 + 0.31 = 0.75 ns, fast 0.24 + 0.07 + 0.22 = 0.53 ns
+.param ctrl_delay = {vdd < 1.14 ? 1.08n : (vdd > 1.26 ? 0.53n : 0.75n)}
+
+* Bits go first to last from the top of each vector.
 alogic [comp_d cal_skip_d rst_n_d clk_d]
 + [sample_d cal_reset_d comp_en_d
 + dac_p2_d dac_p3_d dac_p4_d dac_p5_d dac_p6_d dac_p7_d dac_p8_d dac_p9_d dac_p10_d dac_p11_d dac_p12_d
 + dac_n2_d dac_n3_d dac_n4_d dac_n5_d dac_n6_d dac_n7_d dac_n8_d dac_n9_d dac_n10_d dac_n11_d dac_n12_d
 + data0_d data1_d data2_d data3_d data4_d data5_d data6_d data7_d data8_d data9_d valid_d cal_done_d] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ligaro_ctrl.vvp"] delay=200p
+.model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ligaro_ctrl.vvp"] delay={ctrl_delay}
 
 * outputs toward the analog macro, through output cells
 aout [sample_d cal_reset_d comp_en_d

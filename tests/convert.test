@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. measure convert_post.tcl]
 
-# A record of frames with exponential DAC settling. Each frame is {tau direction}: the step of
+# A record of frames with exponential DAC settling. Each frame is {tau direction ?drift?}, drift in V/s: the step of
 # C(k+1) starts at the falling edge after decision k and settles with tau. With the low phase
 # equal to tau ln 9 the settled fraction at the next rising edge is exactly 0.9, and with tau ln 4
 # exactly 0.8. The residue of the move of weight W is then W/10 (or W/5) LSB.
@@ -15,7 +15,10 @@ proc settling_record {frames} {
     set data [dict create time {} sample_v {} top_diff {} comp_clk_v {}]
     set start 0.0
     foreach frame $frames {
-        lassign $frame tau direction
+        lassign $frame tau direction drift
+        if {$drift eq {}} {
+            set drift 0.0
+        }
         set fall [expr {$start + 1e-9}]
         set first_rise [expr {$start + 3e-9}]
         set moves {}
@@ -31,7 +34,7 @@ proc settling_record {frames} {
                 set within [expr {fmod($phase, $period)}]
                 set clock [expr {$within < $half ? 1.2 : 0.0}]
             }
-            set top 0.5
+            set top [expr {0.5 + $drift * ($t - $start)}]
             foreach {moved weight} $moves {
                 if {$t > $moved} {
                     set top [expr {$top - $direction * $weight * $lsb * (1 - exp(-($t - $moved) / $tau))}]
@@ -108,5 +111,70 @@ test convert-8 "an input between the line points and full scale fails" -body {
 test convert-9 "a missing record file fails" -body {
     convert::record /nonexistent/convert.txt
 } -returnCodes error -match glob -result "*cannot read*"
+
+# A clock of 6.25 ns falling at 3.125 ns and every period after, sampled every 10 ps, with DAC
+# lines that rise a given time after chosen falling edges
+proc launch_record {rises_per_line} {
+    set period 6.25e-9
+    set step 10e-12
+    set times {}
+    set clock {}
+    for {set i 0} {$i < 2000} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        set within [expr {fmod($t, $period)}]
+        lappend clock [expr {$within < $period / 2.0 ? 1.2 : 0.0}]
+    }
+    set lines {}
+    foreach rises $rises_per_line {
+        set line {}
+        foreach t $times {
+            set high 0.0
+            foreach {edge delay} $rises {
+                set at [expr {($edge + 0.5) * $period + $delay}]
+                if {$t >= $at && $t < $at + 2e-9} {
+                    set high 1.2
+                }
+            }
+            lappend line $high
+        }
+        lappend lines $line
+    }
+    return [list $times $clock $lines]
+}
+
+test convert-10 "the launch is taken from the latest falling edge, and the worst wins in either order" -body {
+    lassign [launch_record {{1 0.4e-9 2 1.3e-9} {0 0.9e-9}}] times clock lines
+    lassign [convert::launch $times $clock $lines 0.6] first count_first
+    lassign [launch_record {{0 0.9e-9} {2 1.3e-9 1 0.4e-9}}] times clock lines
+    lassign [convert::launch $times $clock $lines 0.6] second count_second
+    list [format %.3f [expr {$first * 1e9}]] $count_first [format %.3f [expr {$second * 1e9}]] $count_second
+} -result {1.300 3 1.300 3}
+
+test convert-11 "DAC lines that never rise fail" -body {
+    lassign [launch_record {{} {}}] times clock lines
+    convert::launch $times $clock $lines 0.6
+} -returnCodes error -match glob -result "*no DAC line ever rises*"
+
+test convert-12 "a clock that never falls fails" -body {
+    lassign [launch_record {{1 0.4e-9}}] times clock lines
+    convert::launch $times [lrepeat [llength $times] 0.0] $lines 0.6
+} -returnCodes error -match glob -result "*never falls*"
+
+test convert-13 "a launch record without the switch gates fails" -body {
+    set path [makeFile "time clk_v ctrl_p2\n0 0 0\n1e-9 1.2 0\n" launch_short.txt]
+    convert::launch_figures $path 1.2
+} -returnCodes error -match glob -result "*no vector*"
+
+test convert-14 "a linear drift over the hold gives its droop, the worst frame in either order" -body {
+    set quick 0.5e-9
+    set first [convert::droop [settling_record [list [list $quick 1 1e3] [list $quick -1 3e3] [list $quick 1 0]]] 1.2]
+    set second [convert::droop [settling_record [list [list $quick 1 3e3] [list $quick -1 1e3] [list $quick 1 0]]] 1.2]
+    list [dict get $first hold_droop_lsb] [dict get $second hold_droop_lsb]
+} -match approximate -result {0.297 0.297}
+
+test convert-15 "a record with no frame followed by a track fails" -body {
+    convert::droop [settling_record [list [list 0.2e-9 1 1e3]]] 1.2
+} -returnCodes error -match glob -result "*no frame has 12 decisions and a following track*"
 
 cleanupTests
