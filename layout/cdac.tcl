@@ -18,19 +18,18 @@ set output [lindex $argv end]
 set pitch_x 4.4
 set pitch_y 4.0
 set inner 10.2
-set track_pitch 0.47
 set track_half 0.13
-set msb_base 44.5
-set lsb_base 18.5
+set msb_base 50.5
+set lsb_base 24.5
 set top_riser 2.2
 set bridge_riser 6.0
 set bus_start 78.5
-set bus_pitch 0.7
+set bus_pitch 1.1
 set nmos_y 0.0
 set pmos_y 5.2
 set strap_y 2.2
 set stair_y 9.6
-set stair_pitch 0.6
+set stair_pitch 1.1
 
 proc grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
@@ -134,10 +133,12 @@ proc net_of {symbol prefix} {
     }
 }
 
+# Lines are spread as far apart as the plate above them allows, to keep the switches' load down.
 proc line_y {lines symbol y} {
-    global track_pitch
+    set count [llength $lines]
+    set pitch [expr {min(0.6, 3.3 / ($count - 1))}]
     set index [lsearch -exact $lines $symbol]
-    return [expr {$y + ($index - ([llength $lines] - 1) / 2.0) * $track_pitch}]
+    return [expr {$y + ($index - ($count - 1) / 2.0) * $pitch}]
 }
 
 # Via4 from a unit's bottom plate to its line, on a tab clear of the MIM by 0.81 um (MIM.i)
