@@ -266,7 +266,7 @@ C {devices/lab_pin.sym} 1240 1600 0 0 {name=l112 sig_type=std_logic lab=gn_p12}
 C {devices/lab_pin.sym} 1280 1630 0 1 {name=l113 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1600 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {0.08 um per unit: same tau for every bit} 1350 1580 0 0 0.15 0.15 {layer=8}
-T {side p: resets and wiring} 1640 -90 0 0 0.3 0.3 {layer=4}
+T {side p: resets} 1640 -90 0 0 0.3 0.3 {layer=4}
 C {devices/nmos_lv.sym} 1680 0 0 0 {name=MNtop_p model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l115 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l116 sig_type=std_logic lab=top_rst_p}
@@ -291,58 +291,6 @@ C {devices/lab_pin.sym} 1660 480 0 0 {name=l128 sig_type=std_logic lab=cal_reset
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l129 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1700 480 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {minimum: calibration only} 1770 460 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 640 0 0 {name=CWptop model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 610 0 1 {name=l131 sig_type=std_logic lab=top_p}
-C {devices/lab_pin.sym} 1680 670 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {top plate routing across the array to the comparator} 1770 620 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 800 0 0 {name=CWpbridge model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 770 0 1 {name=l133 sig_type=std_logic lab=bridge_p}
-C {devices/lab_pin.sym} 1680 830 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {bridge node routing} 1770 780 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 960 0 0 {name=CWpbp2 model=cparasitic C=14f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 930 0 1 {name=l135 sig_type=std_logic lab=bp_p2}
-C {devices/lab_pin.sym} 1680 990 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 1770 940 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 1120 0 0 {name=CWpbp3 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1090 0 1 {name=l137 sig_type=std_logic lab=bp_p3}
-C {devices/lab_pin.sym} 1680 1150 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 1770 1100 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 1280 0 0 {name=CWpbp4 model=cparasitic C=5.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1250 0 1 {name=l139 sig_type=std_logic lab=bp_p4}
-C {devices/lab_pin.sym} 1680 1310 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 1770 1260 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 1440 0 0 {name=CWpbp5 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1410 0 1 {name=l141 sig_type=std_logic lab=bp_p5}
-C {devices/lab_pin.sym} 1680 1470 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 1770 1420 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1680 1600 0 0 {name=CWpbp6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1570 0 1 {name=l143 sig_type=std_logic lab=bp_p6}
-C {devices/lab_pin.sym} 1680 1630 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 1770 1580 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWpbp7 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 1 {name=l145 sig_type=std_logic lab=bp_p7}
-C {devices/lab_pin.sym} 2100 30 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 2190 -20 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2100 160 0 0 {name=CWpbp8 model=cparasitic C=7f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 130 0 1 {name=l147 sig_type=std_logic lab=bp_p8}
-C {devices/lab_pin.sym} 2100 190 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 2190 140 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2100 320 0 0 {name=CWpbp9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 290 0 1 {name=l149 sig_type=std_logic lab=bp_p9}
-C {devices/lab_pin.sym} 2100 350 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 2190 300 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2100 480 0 0 {name=CWpbp10 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 450 0 1 {name=l151 sig_type=std_logic lab=bp_p10}
-C {devices/lab_pin.sym} 2100 510 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 2190 460 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2100 640 0 0 {name=CWpbp11 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 610 0 1 {name=l153 sig_type=std_logic lab=bp_p11}
-C {devices/lab_pin.sym} 2100 670 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 2190 620 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 2100 800 0 0 {name=CWpbp12 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 770 0 1 {name=l155 sig_type=std_logic lab=bp_p12}
-C {devices/lab_pin.sym} 2100 830 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 2190 780 0 0 0.15 0.15 {layer=8}
 T {side n: array} 2480 -90 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 2520 0 0 0 {name=Cn2[23:0] model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l157 sig_type=std_logic lab=top_n}
@@ -529,7 +477,7 @@ C {devices/lab_pin.sym} 3760 1600 0 0 {name=l268 sig_type=std_logic lab=gn_n12}
 C {devices/lab_pin.sym} 3800 1630 0 1 {name=l269 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3800 1600 0 1 {name=l270 sig_type=std_logic lab=vss}
 T {0.08 um per unit: same tau for every bit} 3870 1580 0 0 0.15 0.15 {layer=8}
-T {side n: resets and wiring} 4160 -90 0 0 0.3 0.3 {layer=4}
+T {side n: resets} 4160 -90 0 0 0.3 0.3 {layer=4}
 C {devices/nmos_lv.sym} 4200 0 0 0 {name=MNtop_n model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
 C {devices/lab_pin.sym} 4220 -30 0 1 {name=l271 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 4180 0 0 0 {name=l272 sig_type=std_logic lab=top_rst_n}
@@ -554,56 +502,4 @@ C {devices/lab_pin.sym} 4180 480 0 0 {name=l284 sig_type=std_logic lab=cal_reset
 C {devices/lab_pin.sym} 4220 510 0 1 {name=l285 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 4220 480 0 1 {name=l286 sig_type=std_logic lab=vss}
 T {minimum: calibration only} 4290 460 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 640 0 0 {name=CWntop model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 610 0 1 {name=l287 sig_type=std_logic lab=top_n}
-C {devices/lab_pin.sym} 4200 670 0 1 {name=l288 sig_type=std_logic lab=vss}
-T {top plate routing across the array to the comparator} 4290 620 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 800 0 0 {name=CWnbridge model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 770 0 1 {name=l289 sig_type=std_logic lab=bridge_n}
-C {devices/lab_pin.sym} 4200 830 0 1 {name=l290 sig_type=std_logic lab=vss}
-T {bridge node routing} 4290 780 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 960 0 0 {name=CWnbp2 model=cparasitic C=14f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 930 0 1 {name=l291 sig_type=std_logic lab=bp_n2}
-C {devices/lab_pin.sym} 4200 990 0 1 {name=l292 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4290 940 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 1120 0 0 {name=CWnbp3 model=cparasitic C=8f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1090 0 1 {name=l293 sig_type=std_logic lab=bp_n3}
-C {devices/lab_pin.sym} 4200 1150 0 1 {name=l294 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4290 1100 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 1280 0 0 {name=CWnbp4 model=cparasitic C=5.5f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1250 0 1 {name=l295 sig_type=std_logic lab=bp_n4}
-C {devices/lab_pin.sym} 4200 1310 0 1 {name=l296 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4290 1260 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 1440 0 0 {name=CWnbp5 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1410 0 1 {name=l297 sig_type=std_logic lab=bp_n5}
-C {devices/lab_pin.sym} 4200 1470 0 1 {name=l298 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4290 1420 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4200 1600 0 0 {name=CWnbp6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4200 1570 0 1 {name=l299 sig_type=std_logic lab=bp_n6}
-C {devices/lab_pin.sym} 4200 1630 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4290 1580 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4620 0 0 0 {name=CWnbp7 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 4620 -30 0 1 {name=l301 sig_type=std_logic lab=bp_n7}
-C {devices/lab_pin.sym} 4620 30 0 1 {name=l302 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4710 -20 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4620 160 0 0 {name=CWnbp8 model=cparasitic C=7f spiceprefix=X}
-C {devices/lab_pin.sym} 4620 130 0 1 {name=l303 sig_type=std_logic lab=bp_n8}
-C {devices/lab_pin.sym} 4620 190 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4710 140 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4620 320 0 0 {name=CWnbp9 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 4620 290 0 1 {name=l305 sig_type=std_logic lab=bp_n9}
-C {devices/lab_pin.sym} 4620 350 0 1 {name=l306 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4710 300 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4620 480 0 0 {name=CWnbp10 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 4620 450 0 1 {name=l307 sig_type=std_logic lab=bp_n10}
-C {devices/lab_pin.sym} 4620 510 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4710 460 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4620 640 0 0 {name=CWnbp11 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 4620 610 0 1 {name=l309 sig_type=std_logic lab=bp_n11}
-C {devices/lab_pin.sym} 4620 670 0 1 {name=l310 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4710 620 0 0 0.15 0.15 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 4620 800 0 0 {name=CWnbp12 model=cparasitic C=2.5f spiceprefix=X}
-C {devices/lab_pin.sym} 4620 770 0 1 {name=l311 sig_type=std_logic lab=bp_n12}
-C {devices/lab_pin.sym} 4620 830 0 1 {name=l312 sig_type=std_logic lab=vss}
-T {2 fF of routing and 0.5 fF of plate to substrate per unit} 4710 780 0 0 0.15 0.15 {layer=8}
 T {Capacitive DAC, both sides} -800 -200 0 0 0.4 0.4 {layer=4}
