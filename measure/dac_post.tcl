@@ -11,8 +11,10 @@ namespace eval dac {
     variable lsb_bits {8 9 10 11 12}
 }
 
-# Weights of one side in LSB from its steps (volts), scaled so that they add up to 511.5 LSB.
-# Returns a dict from bit to weight; the top-plate LSB in volts is in dac::lsb_volts.
+# Weights of one side (0 is n, 1 is p) in LSB from its steps of top_n - top_p in volts, scaled so
+# that they add up to 511.5 LSB. A capacitor of side n pulls the difference down when it goes to
+# ground, one of side p pushes it up; a step the other way means a capacitor on the wrong side.
+# Returns the weights, a dict from bit to LSB, and the top-plate LSB in volts.
 proc dac::weights {sides stepped steps side} {
     variable full
     variable bits
@@ -22,19 +24,22 @@ proc dac::weights {sides stepped steps side} {
         if {$one != $side} continue
         set bit [expr {int($bit)}]
         if {[dict exists $found $bit]} {
-            error "dac: bit $bit of side $side is stepped twice"
+            error "dac: bit $bit of side [expr {$side ? "p" : "n"}] is stepped twice"
+        }
+        if {($side == 0) != ($step > 0)} {
+            error "dac: C$bit of side [expr {$side ? "p" : "n"}] steps the difference by $step V, the wrong way"
         }
         dict set found $bit [expr {abs($step)}]
     }
     set total 0.0
     foreach bit $wanted {
         if {![dict exists $found $bit]} {
-            error "dac: no step for bit $bit of side $side"
+            error "dac: no step for bit $bit of side [expr {$side ? "p" : "n"}]"
         }
         set total [expr {$total + [dict get $found $bit]}]
     }
     if {$total <= 0} {
-        error "dac: the steps of side $side add up to nothing"
+        error "dac: the steps of side [expr {$side ? "p" : "n"}] add up to nothing"
     }
     set weights [dict create]
     foreach bit $wanted {
