@@ -1,6 +1,7 @@
 # Ligaro build: leaf netlists, controller co-simulation, benches and tests
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
@@ -16,7 +17,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test clean
 
-all: netlists cosim convert
+all: netlists cosim layout convert
 
 netlists: $(NETLISTS)
 
@@ -24,6 +25,24 @@ build/netlist/%.spice: cells/%.sch cells/%.sym $(wildcard cells/devices/*.sym) x
 	@mkdir -p build/netlist build/home/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/netlist $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# drawn DAC core
+.PHONY: layout layout-image
+
+layout: build/layout/cdac.gds
+
+# Magic saves the generated devices next to the GDS and would read stale ones back, so the folder starts empty.
+build/layout/cdac.gds: layout/cdac.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc \
+		$(CURDIR)/layout/cdac.tcl $(CURDIR)/$@ < /dev/null > magic.log 2>&1
+	@grep -q '^CDAC_EXTENT' build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+layout-image: doc/cdac_layout.png
+
+doc/cdac_layout.png: doc/cdac_layout.py build/layout/cdac.gds
+	$(PYTHON_EXE) doc/cdac_layout.py build/layout/cdac.gds $@
+# end of drawn DAC core
 
 # controller
 RTL := rtl/ligaro_ctrl.sv rtl/ligaro_ctrl_cosim.sv
