@@ -10,7 +10,7 @@
 .param thold = {tsample + 1n}
 .param tfirst = {tsample + 5n}
 .param tstep = 6n
-.param tline = {tfirst + 11*tstep + 4n}
+.param tline = {tfirst + 11*tstep}
 .param tweigh = 20n
 .param tsettle = 9.5n
 .param tstop_weights = {tfirst + 22*tweigh}
@@ -193,8 +193,10 @@ rgp_n12 gp_n12_src gp_n12 100
 rgn_n12 gn_n12_src gn_n12 100
 
 * the comparator's input pair as the top plates' load, at its tail and output common mode
-vtail tail 0 {vdd - 0.25}
-vpre_out pre_out 0 0.35
+.param load_tail = {vdd - 0.25}
+.param load_out = 0.35
+vtail tail 0 {load_tail}
+vpre_out pre_out 0 {load_out}
 XMload_p pre_out top_p tail tail sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 XMload_n pre_out top_n tail tail sg13_lv_pmos w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u
 
@@ -237,6 +239,7 @@ let nominal = vector(count)
 let codes = vector(count)
 let sampled = vector(count)
 let final = vector(count)
+let spare_step = vector(count)
 let step_v = vector(22)
 let step_side = vector(22)
 let step_bit = vector(22)
@@ -253,14 +256,15 @@ while point < count
   let k = 0
   foreach bit 2 3 4 5 6 7 8 9 10 11 12
     let t = tfirst_cs + k*tstep_cs
+    let spare = 1 + (k eq 10)*(tline_cs - 1)
     if residue > 0
       alterparam tn$bit = $&t
-      alterparam tp$bit = 1
+      alterparam tp$bit = $&spare
       let residue = residue - weights[k]
       let estimate = estimate + weights[k]
     else
       alterparam tp$bit = $&t
-      alterparam tn$bit = 1
+      alterparam tn$bit = $&spare
       let residue = residue + weights[k]
       let estimate = estimate - weights[k]
     end
@@ -276,26 +280,39 @@ while point < count
   end
   let codes[point] = floor(estimate + 512)
 
+  * The C12 left at VREF then steps too, which gives the top-plate LSB where the residue is read.
   reset
-  tran 20p $&tline_cs
+  let t_stop = tline_cs + tstep_cs
+  tran 20p $&t_stop
   let t_sampled = tfirst_cs - 0.5n
   let t_final = tline_cs - 0.2n
+  let t_scale = t_stop - 0.2n
   let sampled_p = unset
   let sampled_n = unset
   let final_p = unset
   let final_n = unset
+  let scale_p = unset
+  let scale_n = unset
   meas tran sampled_p find v(top_p) at=$&t_sampled
   meas tran sampled_n find v(top_n) at=$&t_sampled
   meas tran final_p find v(top_p) at=$&t_final
   meas tran final_n find v(top_n) at=$&t_final
+  meas tran scale_p find v(top_p) at=$&t_scale
+  meas tran scale_n find v(top_n) at=$&t_scale
   let failed = failed + (sampled_p eq unset) + (sampled_n eq unset) + (final_p eq unset) + (final_n eq unset)
+  let failed = failed + (scale_p eq unset) + (scale_n eq unset)
   let sampled[point] = sampled_n - sampled_p
   let final[point] = final_n - final_p
+  let spare_step[point] = abs((scale_n - scale_p) - (final_n - final_p))
   let point = point + 1
 end
 
-* weights: at mid-scale each capacitor in turn goes to ground and back, side n first, then side p
+* weights: at mid-scale each capacitor in turn goes to ground and back, side n first, then side p.
+* The input pair is biased off here, because its gate capacitance follows the large steps of the
+* MSB capacitors and would bend their weights, while the converter decides on charge at equal loads.
 alterparam vdiff = 0
+alterparam load_tail = 0
+alterparam load_out = 0
 let k = 0
 foreach side n p
   foreach bit 2 3 4 5 6 7 8 9 10 11 12
@@ -343,8 +360,9 @@ let pattern_lsb = const.nominal
 let code = const.codes
 let sampled_v = const.sampled
 let final_v = const.final
+let c12_step_v = const.spare_step
 let vref_v = row*0 + const.vref_cs
-wrdata dac_points.txt row input_v pattern_lsb code sampled_v final_v vref_v
+wrdata dac_points.txt row input_v pattern_lsb code sampled_v final_v c12_step_v vref_v
 let row = vector(22)
 let side = const.step_side
 let bit = const.step_bit

@@ -58,16 +58,19 @@ proc dac::lsb_redundancy {weights} {
     return [expr {[dict get $weights 12] + $segment - [dict get $weights 7]}]
 }
 
-# Each pattern's DAC value in LSB is its input less the held residue, which the top-plate LSB
-# turns into LSB. Returns the worst distance of those values from their line over the patterns'
-# nominal values.
+# Each pattern's DAC value in LSB is its input less the held residue, which that point's top-plate
+# LSB turns into LSB. Returns the worst distance of those values from their line over the
+# patterns' nominal values.
 proc dac::line_error {inputs patterns residues vref lsb_volts} {
-    if {$lsb_volts <= 0 || $vref <= 0} {
-        error "dac: the LSB ($lsb_volts V) and VREF ($vref V) must be positive"
+    if {$vref <= 0} {
+        error "dac: VREF ($vref V) must be positive"
     }
     set values {}
-    foreach input $inputs residue $residues {
-        lappend values [expr {$input * 512.0 / $vref - $residue / $lsb_volts}]
+    foreach input $inputs residue $residues lsb $lsb_volts {
+        if {$lsb eq "" || $lsb <= 0} {
+            error "dac: every point needs a positive top-plate LSB, got '$lsb'"
+        }
+        lappend values [expr {$input * 512.0 / $vref - $residue / $lsb}]
     }
     return [linefit::line_error $patterns $values]
 }
@@ -131,10 +134,15 @@ proc dac::figures {folder} {
     }
     dict set figures lsb_redundancy_lsb $worst_redundancy
 
+    # The residue is read at the end of the search, where the comparator's load differs from
+    # mid-scale, so its LSB comes from the spare C12 stepped there.
     set lsb [expr {([lindex $lsb_volts 0] + [lindex $lsb_volts 1]) / 2}]
     dict set figures top_lsb_uv [expr {$lsb * 1e6}]
+    set spare [expr {([dict get $figures weight_c12_n_lsb] + [dict get $figures weight_c12_p_lsb]) / 2}]
+    set final_lsb [lmap step [wrdata::column $points c12_step_v] {expr {$step / $spare}}]
+    dict set figures final_lsb_uv [expr {[tcl::mathop::+ {*}$final_lsb] / [llength $final_lsb] * 1e6}]
     dict set figures line_error_lsb [line_error $inputs [wrdata::column $points pattern_lsb] \
-        [wrdata::column $points final_v] $vref $lsb]
+        [wrdata::column $points final_v] $vref $final_lsb]
 
     dict for {net value} [wiring [file join $folder cells.spice] {top_p top_n bridge_p bridge_n}] {
         dict set figures ${net}_wiring_ff $value

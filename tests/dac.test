@@ -43,26 +43,30 @@ set patterns {-460.5 -154.0 154.0 460.5}
 set residues {-0.0003 0.0004 -0.0004 0.0003}
 
 test dac-6 "held residues that match the patterns lie on the line" -body {
-    format %.3f [dac::line_error $inputs $patterns $residues 1.0 0.001]
+    format %.3f [dac::line_error $inputs $patterns $residues 1.0 {0.001 0.001 0.001 0.001}]
 } -result 0.000
 
 test dac-7 "a residue of the wrong sign is twice the quantization off" -body {
-    format %.3f [dac::line_error $inputs $patterns [lmap residue $residues {expr {-$residue}}] 1.0 0.001]
+    format %.3f [dac::line_error $inputs $patterns [lmap residue $residues {expr {-$residue}}] 1.0 {0.001 0.001 0.001 0.001}]
 } -result 0.900
 
 # With the fit taking up 0.3 of a 3 LSB error at either inner point, 2.1 LSB remain.
 test dac-8 "a pattern 3 LSB off at -30 %" -body {
-    format %.2f [dac::line_error $inputs $patterns {-0.0003 0.0034 -0.0004 0.0003} 1.0 0.001]
+    format %.2f [dac::line_error $inputs $patterns {-0.0003 0.0034 -0.0004 0.0003} 1.0 {0.001 0.001 0.001 0.001}]
 } -result 2.10
 
 test dac-9 "a pattern 3 LSB off at +30 %" -body {
-    format %.2f [dac::line_error $inputs $patterns {-0.0003 0.0004 -0.0034 0.0003} 1.0 0.001]
+    format %.2f [dac::line_error $inputs $patterns {-0.0003 0.0004 -0.0034 0.0003} 1.0 {0.001 0.001 0.001 0.001}]
 } -result 2.10
 
 # Against half the LSB every residue counts double, the quantization's included.
 test dac-10 "a residue read against half the LSB" -body {
-    format %.3f [dac::line_error $inputs $patterns {-0.0003 0.0034 -0.0004 0.0003} 1.0 0.0005]
+    format %.3f [dac::line_error $inputs $patterns {-0.0003 0.0034 -0.0004 0.0003} 1.0 {0.0005 0.0005 0.0005 0.0005}]
 } -result 4.648
+
+test dac-18 "a point without its LSB fails" -body {
+    dac::line_error $inputs $patterns $residues 1.0 {0.001 0.001 0.001}
+} -returnCodes error -match glob -result {*positive top-plate LSB*}
 
 test dac-11 "wiring adds every capacitor of a net, the MIM units left out" -body {
     rounded [dict values [dac::wiring [file join $cases dac_run_n_heavy cells.spice] {top_p bridge_n}]]
