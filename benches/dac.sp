@@ -48,7 +48,8 @@ rinn inn_src inn 100
 vrst rst_src 0 pwl(0 {vdd} {tsample} {vdd} {tsample+100p} 0)
 rrst_p rst_src top_rst_p 100
 rrst_n rst_src top_rst_n 100
-vcalrst cal_reset 0 0
+vcalrst cal_src 0 0
+rcalrst cal_src cal_reset 100
 
 * The bench's track switches stand in for the bootstrapped fingers. They open after the top plates,
 * so their charge lands on bottom plates that VREF then sets, and the held charge does not see it.

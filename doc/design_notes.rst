@@ -155,3 +155,58 @@ Hold bench applied the wrong input
    Bare sources on supply pins stopped the comparator benches at ff_cold and tt. The comparator
    benches feed their supplies through 0.5 ohm with 20 pF of decoupling, as a chip's supply net
    would.
+
+Layout
+------
+
+The capacitive DAC core is drawn by ``layout/cdac.tcl`` in Magic and signed off on its own by
+``signoff/cdac.toml``. Figures below come from its ``dac`` bench on the extracted array
+(capacitance only), except where a schematic is named.
+
+No Via4 under a MIM plate
+   The first unit tapped its bottom plate with a Via4 inside the Metal5 margin. The kit's rule
+   MIM.i keeps Via4 0.81 um from the MIM, further than the generator's 0.6 um margin, so each
+   unit now has a Metal5 tab on its outer side with the via on it, and the column pitch went from
+   4.0 to 4.4 um.
+
+Generated switches below 1 um failed DRC
+   The device generator puts the gate contact 0.22 um from the channel, which on the narrow
+   devices left Metal1, Metal2 and Via1 too close to the dog-bone diffusion contacts (M1.b, M2.b,
+   V1.b) and their Metal1 under the minimum area (M1.d). Devices under 1 um are now generated
+   with the gate contact 0.42 um out, the source and drain stripes are lengthened away from the
+   gate, and the Via2 to each rail sits 0.25 um from the device centre so that Metal2 covers its
+   ends (V2.c1).
+
+Sub-array with the wrong unit counts
+   The first placement table of the LSB sub-array was written out by hand and LVS found C8 with
+   8 units, C9 with 4 and C11 with 1, against 10, 6 and 2, and 20 termination units. The table is
+   now half written and half its point reflection, which fixes every count.
+
+Bottom-plate lines far heavier than estimated
+   The schematic allowed 2 fF of routing a unit (14 fF for C2). Extracted, the C2 line carries
+   169 fF, 78 fF of it to the C3 line beside it, because every line of a row runs under the row's
+   plates at the minimum Metal4 spacing, and the C12 line carried 43 fF. The LSB lines now sit
+   0.6 um apart (0.47 um in the main array, where eight lines share a plate) and the bus and stair
+   lines 1.1 um apart, which brought C8 from 118 to 96 fF and C12 to 30 fF. The load on the
+   bottom-plate switches is still several times the estimate, so their settling must be judged in
+   the whole converter.
+
+LSB segment lighter after extraction
+   The bridge node carries 66 fF of wiring, 31 fF of it to ground, and the LSB weights come out
+   about 5 % light (C8 4.76 LSB at tt against 5). The segment then covers 1.44 LSB beyond C7
+   instead of 2. The LSB lines themselves have no extracted capacitance to either top plate,
+   because the sub-array's top plates are the bridge node and the top-plate risers run at least
+   6 um from the nearest LSB line.
+
+Comparator load bent the measured weights
+   With the comparator's input pair on the top plates during the weight steps, its gate
+   capacitance followed the 0.33 V step of C2, and C2 came out at 236.8 LSB at ss_cold against
+   241 at tt. The converter decides on charge with equal loads on both sides, so the weight run
+   now biases the pair off, and the residue of the line run is read against a step of the spare
+   C12 at the end of the search, where the comparator load is that of the last decisions.
+
+Vector files written from a transient plot
+   ``wrdata`` with ``wr_singlescale`` refused vectors made in a transient plot, and without it
+   wrote the time scale and memory past the vectors' end. The bench keeps its results in the
+   constant plot and writes them from a plot of their own. ``compose`` also read the input list
+   -0.9 -0.3 as one difference, so the inputs are set element by element.
