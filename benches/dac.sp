@@ -1,10 +1,5 @@
 * Ligaro DAC core: held top-plate difference for the four DC inputs' switching patterns, and each capacitor's weight
 
-* Each run samples a DC input on the bottom plates as the converter does: top plates reset to ground and
-* bridge nodes to vmid while the bottom plates track the input, the top-plate reset opens first, then the
-* bench's track switches, then every bottom plate goes to VREF. The twelve decisions come from the nominal
-* search, and after decision k the capacitor C(k+1) on the side whose top plate is higher goes to ground.
-
 * timing
 .param tsample = 5n
 .param thold = {tsample + 1n}

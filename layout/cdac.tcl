@@ -1,11 +1,4 @@
-# Draws the capacitive DAC core cdac, both sides, and writes build/layout/cdac.gds
-#
-# Side p lies left of the centre line and side n is its mirror image. Each side has a main array
-# (MSB segment and bridge, 4 x 13 units) and an LSB sub-array (LSB segment and termination,
-# 4 x 10 less two corners), each common-centroid about its own centre and ringed by dummies.
-# Bottom plates drop through Via4 to Metal4 lines under their row, which leave the array on the
-# outer side for a Metal3 bus and the switch row below. Top plates are joined on TopMetal1 along
-# each row and on TopMetal2 down the innermost column, and leave on the inner side.
+# Capacitive DAC core cdac, both sides, written as GDS to the path given last
 
 drc off
 snap internal
@@ -35,7 +28,8 @@ proc grid {value} {
     return [format %.3f [expr {round($value * 200) / 200.0}]]
 }
 
-# u runs outwards from the centre line; x = side * u
+# Side p lies left of the centre line and side n is its mirror image. Coordinates u run outwards
+# from that line, so x = side * u.
 proc rect {layer u1 y1 u2 y2} {
     global side
     set x1 [grid [expr {$side * $u1}]]
@@ -148,16 +142,13 @@ proc tab {u y line_y} {
 }
 
 # Bus column of each net on the outer side
-set bus_nets {}
-foreach symbol {2 3 4 5 6 7 8 9 10 11 12 V} {
-    lappend bus_nets $symbol
-}
+set bus_nets {2 3 4 5 6 7 8 9 10 11 12 V}
 proc bus_u {symbol} {
     global bus_nets bus_start bus_pitch
     return [expr {$bus_start + $bus_pitch * [lsearch -exact $bus_nets $symbol]}]
 }
 
-# One array with its dummy ring; returns the top of each net's line on the bus
+# One array with its dummy ring; bus_top keeps the highest line of each net on the bus
 proc draw_array {table lines base prefix top_net spine_column} {
     global unit track_half top_riser bridge_riser
     upvar bus_top bus_top
@@ -284,7 +275,6 @@ proc terminal {cell name} {
     return [dict get $terminals($cell) $name]
 }
 
-# Metal2 from a source or drain stripe to height y, with Via2 there
 # Metal2 from a source or drain stripe to height y, away from the gate contact, with Via2 there.
 # Metal1 is lengthened the same way, for the area of the small devices' contacts (M1.d).
 proc stripe {cell u y0 name to {via 1}} {
