@@ -20,7 +20,7 @@ start-up (that sequence is not built yet, see below).
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by
+Every figure below comes from the schematic (made before the DAC core was drawn), simulated by
 `signoff run signoff/ligaro.toml` at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
 ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with nominal capacitors and no mismatch.
 The bench that made each figure is named in the first column. Rows of the specification that
@@ -48,6 +48,43 @@ the line error misses its limit there (see the design notes, under Comparator). 
 
 The analog power is the macro alone (VDD 106.7 uW, VREF 14.8 uW at tt). The controller's power
 needs its routed netlist, which is not built yet, so the power row of the specification is open.
+
+## Drawn DAC core
+
+![Drawn DAC core](doc/cdac_layout.png)
+
+The DAC core (`cdac`) is drawn by `layout/cdac.tcl`, a Magic script that `make` runs into
+`build/layout/cdac.gds`. Side p lies left of the centre line and side n is its mirror image. Each
+side has a main array of 4 x 13 units (the MSB segment and the bridge) and, below it, a sub-array
+of 4 x 10 units less two corners (the LSB segment and the termination). Both are common-centroid
+and ringed by dummy units. Bottom plates reach Metal4 lines under their row through a tab beside
+each unit, and the lines leave on the outer side for a Metal3 bus that feeds the switch row at
+the bottom. Top plates are joined on TopMetal1 along each row and on TopMetal2 down the inner
+column, and leave towards the centre, where the resets sit. No top-plate wire passes an LSB line,
+and the extraction finds no capacitance between them. The core measures 13,858 um2 (cdac.area_um2).
+
+`signoff run signoff/cdac.toml` runs DRC, LVS, the extraction (capacitance only), the `dac`
+bench at the four corners and the planted layout fault, in about a minute. It ends `SIGNOFF PASS`
+with no DRC error, a matching LVS and the fault caught by LVS. The `dac` bench samples each of the
+four DC inputs on the bottom plates, applies the switching pattern of its nominal search, and
+reads the held top-plate difference. It then steps each capacitor at mid-scale for its weight,
+scaled so that one side's weights add up to 511.5 LSB. Side n and side p agree within 0.001 LSB.
+
+| figure (dac bench, extracted core) | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| line error of the four patterns | at most 4 LSB | 0.39 | 0.36 | 0.36 | 0.42 |
+| C2, C3, C4 (LSB) | | 241.0, 119.8, 69.9 | 241.2, 119.8, 69.8 | 240.8, 119.8, 69.9 | 240.9, 119.8, 69.9 |
+| C5, C6, C7 (LSB) | | 39.94, 19.95, 10.00 | 39.87, 19.91, 9.97 | 39.98, 19.97, 10.01 | 39.99, 19.98, 10.01 |
+| C8, C9, C10, C11, C12 (LSB) | | 4.759, 2.862, 1.904, 0.958, 0.478 | 4.761, 2.863, 1.905, 0.957, 0.478 | 4.780, 2.874, 1.913, 0.961, 0.480 | 4.748, 2.856, 1.900, 0.956, 0.477 |
+| LSB segment's redundancy beyond C7, nominally 2 | | 1.44 | 1.47 | 1.48 | 1.40 |
+| top-plate difference per volt of input | | 0.733 | 0.778 | 0.793 | 0.683 |
+
+The extraction gives 40.8 fF of wiring on each top plate and 66.2 fF on each bridge node. The
+bridge node's wiring makes the LSB segment about 5 % light, which the redundancy at decision 6
+absorbs. Every bench of `signoff/ligaro.toml` now simulates the extracted array. With it the
+convert bench gives codes 52, 358, 665 and 971 and a line error of 0.30 LSB at tt, and 51, 358,
+665 and 972 with 0.00 LSB at ss_hot, 0 and 1023 at both full-scale ends, and a bridge-node margin
+of 0.23 V and 0.11 V (`signoff sim signoff/ligaro.toml convert --corner tt`, and `ss_hot`).
 
 ## Ports
 
@@ -98,7 +135,8 @@ in `signoff/pending` and in the design review.
 | measure/ | Tcl measurements that the benches' post scripts use |
 | tests/ | tcltest suites, the controller's Icarus testbench, test inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| layout/ | the Magic script that draws the DAC core |
+| doc/ | the design review, the design notes and the layout picture with the script that renders it |
 
 ## Using it
 
@@ -110,6 +148,8 @@ Two commands, from the project root on a machine with the tools below:
 | `make test` | runs the tcltest suites and the controller's Icarus testbench, then `signoff run signoff/ligaro.toml` |
 
 `make sim BENCH=sampler CORNER=ss_hot` runs one bench at one corner while working.
+`signoff run signoff/cdac.toml` signs off the drawn DAC core, and `make layout-image` renders
+`doc/cdac_layout.png` again from the GDS.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches at
 every corner and holds each figure to the specification's limits. Only a last line of
