@@ -144,7 +144,7 @@ Two commands, from the project root on a machine with the tools below:
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells, builds the controller's co-simulation, and converts the four DC inputs at tt, printing each code and the line error |
+| `make` | netlists the leaf cells, draws the DAC core, builds the controller's co-simulation, and converts the four DC inputs at tt, printing each code and the line error |
 | `make test` | runs the tcltest suites and the controller's Icarus testbench, then `signoff run signoff/ligaro.toml` |
 
 `make sim BENCH=sampler CORNER=ss_hot` runs one bench at one corner while working.
