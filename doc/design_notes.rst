@@ -179,8 +179,8 @@ Generated switches below 1 um failed DRC
 
 Sub-array with the wrong unit counts
    The first placement table of the LSB sub-array was written out by hand and LVS found C8 with
-   8 units, C9 with 4 and C11 with 1, against 10, 6 and 2, and 20 termination units. The table is
-   now half written and half its point reflection, which fixes every count.
+   8 units, C9 with 4 and C11 with 1, against 10, 6 and 2, and 20 termination units. The table
+   was written again as one half and that half's point reflection, which gives every count.
 
 Bottom-plate lines far heavier than estimated
    The schematic allowed 2 fF of routing a unit (14 fF for C2). Extracted, the C2 line carries

@@ -119,14 +119,6 @@ proc row_y {base r} {
     return [expr {$base + $pitch_y * ($r + 1)}]
 }
 
-proc net_of {symbol prefix} {
-    switch -- $symbol {
-        B {return bridge_$prefix}
-        T - V - D {return vss}
-        default {return bp_${prefix}$symbol}
-    }
-}
-
 # Lines are spread as far apart as the plate above them allows, to keep the switches' load down.
 proc line_y {lines symbol y} {
     set count [llength $lines]
@@ -149,7 +141,7 @@ proc bus_u {symbol} {
 }
 
 # One array with its dummy ring; bus_top keeps the highest line of each net on the bus
-proc draw_array {table lines base prefix top_net spine_column} {
+proc draw_array {table lines base top_net spine_column} {
     global unit track_half top_riser bridge_riser
     upvar bus_top bus_top
     set rows [llength $table]
@@ -298,8 +290,8 @@ foreach s {-1 1} {
     set prefix [expr {$s < 0 ? "p" : "n"}]
     array unset bus_top
 
-    draw_array $msb_table $msb_lines $msb_base $prefix top 0
-    draw_array $lsb_table $lsb_lines $lsb_base $prefix bridge 1
+    draw_array $msb_table $msb_lines $msb_base top 0
+    draw_array $lsb_table $lsb_lines $lsb_base bridge 1
 
     # risers of the top plate and the bridge node down to the reset block
     rect m4 [expr {$top_riser - 0.3}] [expr {[row_y $msb_base 1] + 0.3}] [expr {$top_riser + 0.3}] 2.55
