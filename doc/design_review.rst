@@ -130,4 +130,7 @@ Cases of the second review
        depends on the extracted one.
      - convert, sampler, power and the model's block simulations use the extracted cdac at every
        corner, and a configuration of kind analog holds its DRC, LVS and extracted weights.
-     - Not built yet (cdac layout), pending.
+     - ``signoff/cdac.toml``: DRC, LVS and the ``dac`` bench on the extracted core at every
+       corner (row ``dac_linearity``, with the weights, the LSB segment's redundancy and the
+       wiring printed). Every bench of ``signoff/ligaro.toml`` simulates the extracted core. The
+       model's block simulations are not built yet, pending.
