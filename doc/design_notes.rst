@@ -189,7 +189,10 @@ Bottom-plate lines far heavier than estimated
    0.6 um apart (0.47 um in the main array, where eight lines share a plate) and the bus and stair
    lines 1.1 um apart, which brought C8 from 118 to 96 fF and C12 to 30 fF. The load on the
    bottom-plate switches is still several times the estimate, so their settling must be judged in
-   the whole converter.
+   the whole converter. There the worst DAC residue at an evaluation edge is 0.456 LSB at tt and
+   0.368 LSB at ss_hot, and the power bench at tt shows VREF drawing 22.2 uW against 14.8 uW with
+   the schematic's estimates, the wiring charged at every switching (convert and power on the
+   extracted core).
 
 LSB segment lighter after extraction
    The bridge node carries 66 fF of wiring, 31 fF of it to ground, and the LSB weights come out

@@ -84,7 +84,9 @@ bridge node's wiring makes the LSB segment about 5 % light, which the redundancy
 absorbs. Every bench of `signoff/ligaro.toml` now simulates the extracted array. With it the
 convert bench gives codes 52, 358, 665 and 971 and a line error of 0.30 LSB at tt, and 51, 358,
 665 and 972 with 0.00 LSB at ss_hot, 0 and 1023 at both full-scale ends, and a bridge-node margin
-of 0.23 V and 0.11 V (`signoff sim signoff/ligaro.toml convert --corner tt`, and `ss_hot`).
+of 0.23 V and 0.11 V (`signoff sim signoff/ligaro.toml convert --corner tt`, and `ss_hot`). The
+power bench at tt gives 128.9 uW for the analog macro, VREF's share rising from 14.8 to 22.2 uW
+with the bottom-plate lines' wiring.
 
 ## Ports
 
