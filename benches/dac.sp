@@ -1,4 +1,4 @@
-* Ligaro DAC core: held top-plate difference for the four DC inputs' switching patterns, and each capacitor's weight
+* Ligaro DAC core, extracted: the four DC inputs' switching patterns and each capacitor's weight
 
 * timing
 .param tsample = 5n
