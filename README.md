@@ -86,7 +86,8 @@ convert bench gives codes 52, 358, 665 and 971 and a line error of 0.30 LSB at t
 665 and 972 with 0.00 LSB at ss_hot, 0 and 1023 at both full-scale ends, and a bridge-node margin
 of 0.23 V and 0.11 V (`signoff sim signoff/ligaro.toml convert --corner tt`, and `ss_hot`). The
 power bench at tt gives 128.9 uW for the analog macro, VREF's share rising from 14.8 to 22.2 uW
-with the bottom-plate lines' wiring.
+with the bottom-plate lines' wiring, and the sampler bench at tt gives 103.3 dB of SFDR and 557 fF
+on each top plate.
 
 ## Ports
 
