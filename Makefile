@@ -85,9 +85,10 @@ convert: netlists cosim
 sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlists cosim check-ctrl
+# Both configurations run even when the first fails, and the target fails if either did.
+test: netlists cosim layout check-ctrl
 	tclsh tests/all.tcl
-	signoff run $(CONFIG)
+	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at the corners of
 # crossings/crossings.toml, convert's hold droop fast and hot at the low supply, and the whole circuit
