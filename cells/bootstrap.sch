@@ -70,18 +70,18 @@ C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {minimum: senses hold before the fingers close} 90 1100 0 0 0.15 0.15 {layer=8}
-C {devices/pmos_lv.sym} 420 0 0 0 {name=MPhs2 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {devices/pmos_lv.sym} 420 0 0 0 {name=MPhs2 model=sg13_lv_pmos spiceprefix=X w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l33 sig_type=std_logic lab=hold_sense}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l34 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {minimum: senses hold before the fingers close} 510 -20 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 420 160 0 0 {name=MNhs2 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u}
+T {holds hold_sense against the kick from the on gate's drain} 510 -20 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 420 160 0 0 {name=MNhs2 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
 C {devices/lab_pin.sym} 440 130 0 1 {name=l37 sig_type=std_logic lab=hold_sense}
 C {devices/lab_pin.sym} 400 160 0 0 {name=l38 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 160 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {minimum: senses hold before the fingers close} 510 140 0 0 0.15 0.15 {layer=8}
+T {holds hold_sense against the kick from the on gate's drain} 510 140 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 420 320 0 0 {name=MPona model=sg13_lv_pmos spiceprefix=X w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l41 sig_type=std_logic lab=on_1}
 C {devices/lab_pin.sym} 400 320 0 0 {name=l42 sig_type=std_logic lab=top_rst_b}
@@ -159,18 +159,18 @@ C {sg13g2_pr/cap_cmim.sym} 1260 0 0 0 {name=Cboost model=cap_cmim w=20u l=20u m=
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l89 sig_type=std_logic lab=boost_top}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l90 sig_type=std_logic lab=boost_bot}
 T {about 600 fF against some 100 fF on the gate, so the gate sits about 0.85 VDD above vin} 1350 -20 0 0 0.15 0.15 {layer=8}
-C {devices/pmos_lv.sym} 1260 160 0 0 {name=MPcharge model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {devices/pmos_lv.sym} 1260 160 0 0 {name=MPcharge model=sg13_lv_pmos spiceprefix=X w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u}
 C {devices/lab_pin.sym} 1280 130 0 1 {name=l91 sig_type=std_logic lab=boost_top}
 C {devices/lab_pin.sym} 1240 160 0 0 {name=l92 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 160 0 1 {name=l94 sig_type=std_logic lab=boost_top}
-T {recharges the boost cap over the 78 ns hold; bulk on the highest node} 1350 140 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 1260 320 0 0 {name=MNbottom model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+T {recharges the boost cap in hold and feeds most of the gate charge from VDD at track start, which keeps the current in MNbottom small; bulk on the highest node} 1350 140 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 1260 320 0 0 {name=MNbottom model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l95 sig_type=std_logic lab=boost_bot}
-C {devices/lab_pin.sym} 1240 320 0 0 {name=l96 sig_type=std_logic lab=on_b}
+C {devices/lab_pin.sym} 1240 320 0 0 {name=l96 sig_type=std_logic lab=bottom_on}
 C {devices/lab_pin.sym} 1280 350 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 320 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {grounds the boost cap during hold} 1350 300 0 0 0.15 0.15 {layer=8}
+T {grounds the boost cap in hold and while the gate charges from it at track start, so boost_bot never dips below ground} 1350 300 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 1260 480 0 0 {name=MPgate model=sg13_lv_pmos spiceprefix=X w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u}
 C {devices/lab_pin.sym} 1280 450 0 1 {name=l99 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1240 480 0 0 {name=l100 sig_type=std_logic lab=gate_ctl}
@@ -288,4 +288,85 @@ C {devices/lab_pin.sym} 2500 320 0 0 {name=l172 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 2540 350 0 1 {name=l173 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 2540 320 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {C12, 1 unit: 0.5 um per unit, the same tau for every bottom plate} 2610 300 0 0 0.15 0.15 {layer=8}
+T {boost release} 2900 -90 0 0 0.3 0.3 {layer=4}
+C {devices/pmos_lv.sym} 2940 0 0 0 {name=MPdl1 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {devices/lab_pin.sym} 2960 -30 0 1 {name=l200 sig_type=std_logic lab=on_d1}
+C {devices/lab_pin.sym} 2920 0 0 0 {name=l201 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 2960 30 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2960 0 0 1 {name=l203 sig_type=std_logic lab=vdd}
+T {slow stage: a minimum NMOS discharges 50 fF, so the delay follows the MOS corner as the gate charge does} 3030 -20 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 2940 160 0 0 {name=MNdl1 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u}
+C {devices/lab_pin.sym} 2960 130 0 1 {name=l204 sig_type=std_logic lab=on_d1}
+C {devices/lab_pin.sym} 2920 160 0 0 {name=l205 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 2960 190 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 160 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {slow stage: a minimum NMOS discharges 50 fF, so the delay follows the MOS corner as the gate charge does} 3030 140 0 0 0.15 0.15 {layer=8}
+C {devices/pmos_lv.sym} 2940 320 0 0 {name=MPdl2 model=sg13_lv_pmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+C {devices/lab_pin.sym} 2960 290 0 1 {name=l208 sig_type=std_logic lab=on_d2}
+C {devices/lab_pin.sym} 2920 320 0 0 {name=l209 sig_type=std_logic lab=on_d1}
+C {devices/lab_pin.sym} 2960 350 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2960 320 0 1 {name=l211 sig_type=std_logic lab=vdd}
+T {squares the slow edge} 3030 300 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 2940 480 0 0 {name=MNdl2 model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {devices/lab_pin.sym} 2960 450 0 1 {name=l212 sig_type=std_logic lab=on_d2}
+C {devices/lab_pin.sym} 2920 480 0 0 {name=l213 sig_type=std_logic lab=on_d1}
+C {devices/lab_pin.sym} 2960 510 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 480 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {squares the slow edge} 3030 460 0 0 0.15 0.15 {layer=8}
+C {devices/pmos_lv.sym} 2940 640 0 0 {name=MPdl3 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
+C {devices/lab_pin.sym} 2960 610 0 1 {name=l216 sig_type=std_logic lab=on_d3}
+C {devices/lab_pin.sym} 2920 640 0 0 {name=l217 sig_type=std_logic lab=on_d2}
+C {devices/lab_pin.sym} 2960 670 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2960 640 0 1 {name=l219 sig_type=std_logic lab=vdd}
+T {slow stage: a minimum NMOS discharges 50 fF, so the delay follows the MOS corner as the gate charge does} 3030 620 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 2940 800 0 0 {name=MNdl3 model=sg13_lv_nmos spiceprefix=X w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u}
+C {devices/lab_pin.sym} 2960 770 0 1 {name=l220 sig_type=std_logic lab=on_d3}
+C {devices/lab_pin.sym} 2920 800 0 0 {name=l221 sig_type=std_logic lab=on_d2}
+C {devices/lab_pin.sym} 2960 830 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 800 0 1 {name=l223 sig_type=std_logic lab=vss}
+T {slow stage: a minimum NMOS discharges 50 fF, so the delay follows the MOS corner as the gate charge does} 3030 780 0 0 0.15 0.15 {layer=8}
+C {devices/pmos_lv.sym} 2940 960 0 0 {name=MPdl4 model=sg13_lv_pmos spiceprefix=X w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u}
+C {devices/lab_pin.sym} 2960 930 0 1 {name=l224 sig_type=std_logic lab=on_late}
+C {devices/lab_pin.sym} 2920 960 0 0 {name=l225 sig_type=std_logic lab=on_d3}
+C {devices/lab_pin.sym} 2960 990 0 1 {name=l226 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2960 960 0 1 {name=l227 sig_type=std_logic lab=vdd}
+T {squares the slow edge} 3030 940 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 2940 1120 0 0 {name=MNdl4 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+C {devices/lab_pin.sym} 2960 1090 0 1 {name=l228 sig_type=std_logic lab=on_late}
+C {devices/lab_pin.sym} 2920 1120 0 0 {name=l229 sig_type=std_logic lab=on_d3}
+C {devices/lab_pin.sym} 2960 1150 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 1120 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {squares the slow edge} 3030 1100 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2940 1280 0 0 {name=Cdl1 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 1250 0 1 {name=l232 sig_type=std_logic lab=on_d1}
+C {devices/lab_pin.sym} 2940 1310 0 1 {name=l233 sig_type=std_logic lab=vss}
+T {about 50 fF of delay load} 3030 1260 0 0 0.15 0.15 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2940 1440 0 0 {name=Cdl2 model=cap_cmim w=5.8u l=5.8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 1410 0 1 {name=l234 sig_type=std_logic lab=on_d3}
+C {devices/lab_pin.sym} 2940 1470 0 1 {name=l235 sig_type=std_logic lab=vss}
+T {about 50 fF of delay load} 3030 1420 0 0 0.15 0.15 {layer=8}
+C {devices/pmos_lv.sym} 3360 0 0 0 {name=MPbo1 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {devices/lab_pin.sym} 3380 -30 0 1 {name=l236 sig_type=std_logic lab=bottom_on}
+C {devices/lab_pin.sym} 3340 0 0 0 {name=l237 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 3380 30 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3380 0 0 1 {name=l239 sig_type=std_logic lab=vdd}
+T {bottom_on falls once on_late is up, and rises at once when on falls} 3450 -20 0 0 0.15 0.15 {layer=8}
+C {devices/pmos_lv.sym} 3360 160 0 0 {name=MPbo2 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+C {devices/lab_pin.sym} 3380 130 0 1 {name=l240 sig_type=std_logic lab=bottom_on}
+C {devices/lab_pin.sym} 3340 160 0 0 {name=l241 sig_type=std_logic lab=on_late}
+C {devices/lab_pin.sym} 3380 190 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3380 160 0 1 {name=l243 sig_type=std_logic lab=vdd}
+T {bottom_on falls once on_late is up, and rises at once when on falls} 3450 140 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 3360 320 0 0 {name=MNbo1 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+C {devices/lab_pin.sym} 3380 290 0 1 {name=l244 sig_type=std_logic lab=bottom_on}
+C {devices/lab_pin.sym} 3340 320 0 0 {name=l245 sig_type=std_logic lab=on}
+C {devices/lab_pin.sym} 3380 350 0 1 {name=l246 sig_type=std_logic lab=bo_1}
+C {devices/lab_pin.sym} 3380 320 0 1 {name=l247 sig_type=std_logic lab=vss}
+T {bottom_on falls once on_late is up, and rises at once when on falls} 3450 300 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 3360 480 0 0 {name=MNbo2 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+C {devices/lab_pin.sym} 3380 450 0 1 {name=l248 sig_type=std_logic lab=bo_1}
+C {devices/lab_pin.sym} 3340 480 0 0 {name=l249 sig_type=std_logic lab=on_late}
+C {devices/lab_pin.sym} 3380 510 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3380 480 0 1 {name=l251 sig_type=std_logic lab=vss}
+T {bottom_on falls once on_late is up, and rises at once when on falls} 3450 460 0 0 0.15 0.15 {layer=8}
 T {Bootstrapped bottom-plate sampler, one side} -600 -200 0 0 0.4 0.4 {layer=4}
