@@ -1,5 +1,7 @@
 * Ligaro sampler: both bootstrapped samplers into the DAC, coherent full-scale 4.9 MHz tone, 100 held samples
 
+.include $ROOT/spice/comparator.spice
+
 * frame timing at 10 MS/s: track from the rising edge of cycle 0 to the falling edge of cycle 3
 .param fs = 10e6
 .param frame = {1/fs}
@@ -20,6 +22,12 @@
 .param tread = 2.5n
 .param tdroop = {12*tclk}
 
+* The first warm-up frame samples a mid-scale input and C2 goes to ground on both sides 40 ns into its
+* hold, for the attenuation; the tone starts with the second frame.
+.param ttone = {tfirst - frame}
+.param tstep_c2 = {tfirst - 2*frame + ttrack + 40n}
+.param tstep_read = 5n
+
 * the bench's own buffers sit on a supply of their own, so vdd and vref carry the blocks alone;
 * VREF comes through 10 ohm onto 10 pF of decoupling
 vdd vdd 0 {vdd}
@@ -33,8 +41,8 @@ XCref4 vref 0 cap_cmim w=36.5u l=36.5u
 XCref5 vref 0 cap_cmim w=36.5u l=36.5u
 
 * input tone, 100 ohm per side
-vinp inp_src 0 sin({vcm} {vpeak/2} {fin} 0 0 30)
-vinn inn_src 0 sin({vcm} {-vpeak/2} {fin} 0 0 30)
+vinp inp_src 0 sin({vcm} {vpeak/2} {fin} {ttone} 0 30)
+vinn inn_src 0 sin({vcm} {-vpeak/2} {fin} {ttone} 0 30)
 rinp inp_src inp 100
 rinn inn_src inn 100
 
@@ -55,12 +63,18 @@ rlow low_src low 100
 xbuf_bits_p bits_p low vdd_bench 0 sg13g2_buf_2
 xbuf_bits_n bits_n low vdd_bench 0 sg13g2_buf_2
 
+* C2's bits, high once for the step and low again before the next track
+vc2 c2_src 0 pwl(0 0 {tstep_c2} 0 {tstep_c2+100p} {vdd} {tstep_c2+20n} {vdd} {tstep_c2+20.1n} 0)
+rc2 c2_src c2_a 100
+xbuf_c2_p bit_p2 c2_a vdd_bench 0 sg13g2_buf_2
+xbuf_c2_n bit_n2 c2_a vdd_bench 0 sg13g2_buf_2
+
 * samplers
 xbsp inp sample top_rst_p hold_p bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12 vdd 0 bootstrap
 xbsn inn sample top_rst_n hold_n bp_n2 bp_n3 bp_n4 bp_n5 bp_n6 bp_n7 bp_n8 bp_n9 bp_n10 bp_n11 bp_n12 vdd 0 bootstrap
 
 * bottom-plate drivers
-xdrv_p2 bits_p hold_p gp_p2 gn_p2 vdd 0 bpdrv
+xdrv_p2 bit_p2 hold_p gp_p2 gn_p2 vdd 0 bpdrv
 xdrv_p3 bits_p hold_p gp_p3 gn_p3 vdd 0 bpdrv
 xdrv_p4 bits_p hold_p gp_p4 gn_p4 vdd 0 bpdrv
 xdrv_p5 bits_p hold_p gp_p5 gn_p5 vdd 0 bpdrv
@@ -71,7 +85,7 @@ xdrv_p9 bits_p hold_p gp_p9 gn_p9 vdd 0 bpdrv
 xdrv_p10 bits_p hold_p gp_p10 gn_p10 vdd 0 bpdrv
 xdrv_p11 bits_p hold_p gp_p11 gn_p11 vdd 0 bpdrv
 xdrv_p12 bits_p hold_p gp_p12 gn_p12 vdd 0 bpdrv
-xdrv_n2 bits_n hold_n gp_n2 gn_n2 vdd 0 bpdrv
+xdrv_n2 bit_n2 hold_n gp_n2 gn_n2 vdd 0 bpdrv
 xdrv_n3 bits_n hold_n gp_n3 gn_n3 vdd 0 bpdrv
 xdrv_n4 bits_n hold_n gp_n4 gn_n4 vdd 0 bpdrv
 xdrv_n5 bits_n hold_n gp_n5 gn_n5 vdd 0 bpdrv
@@ -94,17 +108,25 @@ xdac top_p top_n
 + top_rst_p top_rst_n cal_reset vmid vcal vref vdd 0 cdac
 xref vref vmid vcal 0 refgen
 
-* The comparator's input is taken as 30 fF per top plate until its own netlist is in this bench.
-XCcmp_p top_p 0 cparasitic C=30f
-XCcmp_n top_n 0 cparasitic C=30f
+* comparator on the top plates, its clock held low through the clock line's buffer
+vcomp_clk comp_clk_src 0 0
+rcomp_clk comp_clk_src comp_clk_a 100
+xbuf_comp_clk comp_clk comp_clk_a vdd_bench 0 sg13g2_buf_2
+xcmp top_p top_n comp_clk comp compb vdd 0 comparator
+xcomp_load comp_load comp vdd_bench 0 sg13g2_buf_2
+xcompb_load compb_load compb vdd_bench 0 sg13g2_buf_2
+XCw_comp_clk comp_clk 0 cparasitic C=10f
 
 * control lines along the driver row, as in the macro
 XCw_hold_p hold_p 0 cparasitic C=20f
 XCw_hold_n hold_n 0 cparasitic C=20f
 XCw_sample sample 0 cparasitic C=15f
 
-.save v(top_p) v(top_n) v(hold_p) v(vmid) v(xdac.bridge_p) v(xdac.bridge_n) i(vdd) i(vref_src)
-.tran 1n {tstop}
+* The operating point needs more Newton iterations than the default before gmin stepping takes over.
+.option itl1=1000 reltol=1e-3
+
+.save v(top_p) v(top_n) v(bp_p2) v(bp_n2) v(vmid) v(xdac.bridge_p) v(xdac.bridge_n) i(vdd) i(vref_src)
+.tran 1n {tstop} 0 2n
 
 .csparam frame_cs = {frame}
 .csparam tfirst_cs = {tfirst}
@@ -112,6 +134,8 @@ XCw_sample sample 0 cparasitic C=15f
 .csparam tread_cs = {tread}
 .csparam tdroop_cs = {tdroop}
 .csparam tstop_cs = {tstop}
+.csparam tstep_c2_cs = {tstep_c2}
+.csparam tstep_read_cs = {tstep_read}
 .csparam vpeak_cs = {vpeak}
 .csparam unit_cs = {cap_carea*2.5*2.5 + 40e-18*2*(2.5+2.5)}
 .csparam nsamples_cs = {nsamples}
@@ -128,7 +152,6 @@ let unset = -1e9
 let failed = 0
 let nheld = nsamples_cs
 let held = vector(nheld)
-let held_p_all = vector(nheld)
 let droop = vector(nheld)
 let k = 0
 while k < nheld
@@ -144,12 +167,17 @@ while k < nheld
   meas tran late_n find v(top_n) at=$&t_late
   let failed = failed + (held_p eq unset) + (held_n eq unset) + (late_p eq unset) + (late_n eq unset)
   let held[k] = held_p - held_n
-  let held_p_all[k] = held_p
   let droop[k] = (late_p - late_n) - (held_p - held_n)
   let k = k + 1
 end
 
 * bridge nodes over the whole record, vmid over the last frame
+let bridge_p_min = unset
+let bridge_p_max = unset
+let bridge_n_min = unset
+let bridge_n_max = unset
+let vmid_pp = unset
+let vmid_avg = unset
 meas tran bridge_p_min min v(xdac.bridge_p) from=$&tfirst_cs to=$&tstop_cs
 meas tran bridge_p_max max v(xdac.bridge_p) from=$&tfirst_cs to=$&tstop_cs
 meas tran bridge_n_min min v(xdac.bridge_n) from=$&tfirst_cs to=$&tstop_cs
@@ -157,31 +185,42 @@ meas tran bridge_n_max max v(xdac.bridge_n) from=$&tfirst_cs to=$&tstop_cs
 let t_last = tstop_cs - frame_cs
 meas tran vmid_pp pp v(vmid) from=$&t_last to=$&tstop_cs
 meas tran vmid_avg avg v(vmid) from=$&t_last to=$&tstop_cs
+let failed = failed + (bridge_p_min eq unset) + (bridge_p_max eq unset) + (bridge_n_min eq unset)
+let failed = failed + (bridge_n_max eq unset) + (vmid_pp eq unset) + (vmid_avg eq unset)
 
-* DAC settling in the frame where top_p steps most: 10 to 90 percent after hold rises is 2.2 tau,
-* driver edges included
-let k = 0
-let k_step = 0
-while k < nheld
-  if held_p_all[k] gt held_p_all[k_step]
-    let k_step = k
-  end
-  let k = k + 1
-end
-let t_hold = tfirst_cs + k_step*frame_cs + ttrack_cs
-let t_end = t_hold + tread_cs
-meas tran top_start find v(top_p) at=$&t_hold
-meas tran top_end find v(top_p) at=$&t_end
-let level10 = top_start + 0.1*(top_end - top_start)
-let level90 = top_start + 0.9*(top_end - top_start)
-meas tran t10 when v(top_p)=$&level10 cross=1 from=$&t_hold
-meas tran t90 when v(top_p)=$&level90 cross=1 from=$&t_hold
+* attenuation from C2's step on each side, and the top-plate capacitance that it gives
+let t_before = tstep_c2_cs
+let t_after = tstep_c2_cs + tstep_read_cs
+let c2_top_p0 = unset
+let c2_top_p1 = unset
+let c2_bot_p0 = unset
+let c2_bot_p1 = unset
+let c2_top_n0 = unset
+let c2_top_n1 = unset
+let c2_bot_n0 = unset
+let c2_bot_n1 = unset
+meas tran c2_top_p0 find v(top_p) at=$&t_before
+meas tran c2_top_p1 find v(top_p) at=$&t_after
+meas tran c2_bot_p0 find v(bp_p2) at=$&t_before
+meas tran c2_bot_p1 find v(bp_p2) at=$&t_after
+meas tran c2_top_n0 find v(top_n) at=$&t_before
+meas tran c2_top_n1 find v(top_n) at=$&t_after
+meas tran c2_bot_n0 find v(bp_n2) at=$&t_before
+meas tran c2_bot_n1 find v(bp_n2) at=$&t_after
+let failed = failed + (c2_top_p0 eq unset) + (c2_top_p1 eq unset) + (c2_bot_p0 eq unset) + (c2_bot_p1 eq unset)
+let failed = failed + (c2_top_n0 eq unset) + (c2_top_n1 eq unset) + (c2_bot_n0 eq unset) + (c2_bot_n1 eq unset)
+* C2 is 24 of the 51.9 units that the array puts on its top plate (50 MSB units, and 38 LSB-node units
+* through the 2-unit bridge), so with no other load its step would be 24/51.9 of the bottom plate's.
+let ratio_p = (c2_top_p1 - c2_top_p0)/(c2_bot_p1 - c2_bot_p0)
+let ratio_n = (c2_top_n1 - c2_top_n0)/(c2_bot_n1 - c2_bot_n0)
+let ratio = (ratio_p + ratio_n)/2
+let attenuation = ratio*51.9/24
+let top_plate_ff = 24*unit_cs/ratio*1e15
+let c2_step_from_v = (c2_top_p0 + c2_top_n0)/2
+let c2_step_to_v = (c2_top_p1 + c2_top_n1)/2
+print attenuation top_plate_ff c2_step_from_v c2_step_to_v
 
-* capacitance that the bottom plates switch onto one top plate: 50 MSB units, and 23 LSB units
-* through the bridge at 2/40; the post script divides it by the measured attenuation
-let switched_f = unit_cs*(50 + 23*2/40)
 let lsb_in = 2*vpeak_cs/1024
-let attenuation_est = mean(abs(held))*pi/(2*vpeak_cs)
 let extremes = vector(4)
 let extremes[0] = bridge_p_min
 let extremes[1] = bridge_n_min
@@ -191,32 +230,32 @@ let bridge_min_v = vecmin(extremes)
 let bridge_max_v = vecmax(extremes)
 let vmid_pp_mv = vmid_pp*1e3
 let vmid_v = vmid_avg
-let dac_tau_ps = (t90 - t10)/ln(9)*1e12
-let droop_lsb = vecmax(abs(droop))/(attenuation_est*lsb_in)
-print bridge_min_v bridge_max_v vmid_pp_mv vmid_v dac_tau_ps droop_lsb
+let droop_lsb = vecmax(abs(droop))/(attenuation*lsb_in)
+print bridge_min_v bridge_max_v vmid_pp_mv vmid_v droop_lsb
 
 * power over the record, the bench's buffers excluded
+let vdd_avg = unset
+let vref_avg = unset
 meas tran vdd_avg avg i(vdd) from=$&tfirst_cs to=$&tstop_cs
 meas tran vref_avg avg i(vref_src) from=$&tfirst_cs to=$&tstop_cs
+let failed = failed + (vdd_avg eq unset) + (vref_avg eq unset)
 let vdd_uw = -vdd_avg*vdd_cs*1e6
 let vref_uw = -vref_avg*vref_cs*1e6
 print vdd_uw vref_uw
 
-* one row per held sample for the post script, written only when every held value was found
+* one row per held sample for the post script, written only when every measure ran
 if failed gt 0
-  echo "Error: $&failed held-sample measures found nothing"
+  echo "Error: $&failed measures found nothing"
   quit 1
 end
-let switched_column = switched_f + 0*held
 let peak_column = vpeak_cs + 0*held
 setplot new
 let sample = vector(length(tran1.held))
 let held = tran1.held
-let switched_f = tran1.switched_column
 let input_peak_v = tran1.peak_column
 setscale sample
 set wr_vecnames
 set wr_singlescale
-wrdata sampler_held.txt held switched_f input_peak_v
+wrdata sampler_held.txt held input_peak_v
 .endc
 .end

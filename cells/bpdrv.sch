@@ -63,47 +63,59 @@ C {devices/lab_pin.sym} 440 -30 0 1 {name=l33 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l34 sig_type=std_logic lab=gn_b}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {drives the NMOS switch gate, about 2 um at C2} 510 -20 0 0 0.15 0.15 {layer=8}
+T {drives the NMOS switch gate, up to 0.56 um for C4, C5, C9 and C10} 510 -20 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 420 160 0 0 {name=MNgn model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u}
 C {devices/lab_pin.sym} 440 130 0 1 {name=l37 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 400 160 0 0 {name=l38 sig_type=std_logic lab=gn_b}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 160 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {drives the NMOS switch gate, about 2 um at C2} 510 140 0 0 0.15 0.15 {layer=8}
+T {drives the NMOS switch gate, up to 0.56 um for C4, C5, C9 and C10} 510 140 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 420 320 0 0 {name=MPgpa model=sg13_lv_pmos spiceprefix=X w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l41 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 400 320 0 0 {name=l42 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 440 350 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 320 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {drives the PMOS switch gate, 5.8 um at C2; falls only once gn is low} 510 300 0 0 0.15 0.15 {layer=8}
+T {drives the PMOS switch gate, up to 1.68 um for C4, C5, C9 and C10; falls only once gn is sensed low} 510 300 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 420 480 0 0 {name=MPgpb model=sg13_lv_pmos spiceprefix=X w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u}
 C {devices/lab_pin.sym} 440 450 0 1 {name=l45 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 400 480 0 0 {name=l46 sig_type=std_logic lab=bit_b}
 C {devices/lab_pin.sym} 440 510 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 480 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {drives the PMOS switch gate, 5.8 um at C2; falls only once gn is low} 510 460 0 0 0.15 0.15 {layer=8}
+T {drives the PMOS switch gate, up to 1.68 um for C4, C5, C9 and C10; falls only once gn is sensed low} 510 460 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 420 640 0 0 {name=MPgpc model=sg13_lv_pmos spiceprefix=X w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u}
 C {devices/lab_pin.sym} 440 610 0 1 {name=l49 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 400 640 0 0 {name=l50 sig_type=std_logic lab=gn_b}
+C {devices/lab_pin.sym} 400 640 0 0 {name=l50 sig_type=std_logic lab=gn_sense_b}
 C {devices/lab_pin.sym} 440 670 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 440 640 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {drives the PMOS switch gate, 5.8 um at C2; falls only once gn is low} 510 620 0 0 0.15 0.15 {layer=8}
+T {drives the PMOS switch gate, up to 1.68 um for C4, C5, C9 and C10; falls only once gn is sensed low} 510 620 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 420 800 0 0 {name=MNgpa model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
 C {devices/lab_pin.sym} 440 770 0 1 {name=l53 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 400 800 0 0 {name=l54 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 440 830 0 1 {name=l55 sig_type=std_logic lab=gp_1}
 C {devices/lab_pin.sym} 440 800 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {drives the PMOS switch gate, 5.8 um at C2; falls only once gn is low} 510 780 0 0 0.15 0.15 {layer=8}
+T {drives the PMOS switch gate, up to 1.68 um for C4, C5, C9 and C10; falls only once gn is sensed low} 510 780 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 420 960 0 0 {name=MNgpb model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
 C {devices/lab_pin.sym} 440 930 0 1 {name=l57 sig_type=std_logic lab=gp_1}
 C {devices/lab_pin.sym} 400 960 0 0 {name=l58 sig_type=std_logic lab=bit_b}
 C {devices/lab_pin.sym} 440 990 0 1 {name=l59 sig_type=std_logic lab=gp_2}
 C {devices/lab_pin.sym} 440 960 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {drives the PMOS switch gate, 5.8 um at C2; falls only once gn is low} 510 940 0 0 0.15 0.15 {layer=8}
+T {drives the PMOS switch gate, up to 1.68 um for C4, C5, C9 and C10; falls only once gn is sensed low} 510 940 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 420 1120 0 0 {name=MNgpc model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
 C {devices/lab_pin.sym} 440 1090 0 1 {name=l61 sig_type=std_logic lab=gp_2}
-C {devices/lab_pin.sym} 400 1120 0 0 {name=l62 sig_type=std_logic lab=gn_b}
+C {devices/lab_pin.sym} 400 1120 0 0 {name=l62 sig_type=std_logic lab=gn_sense_b}
 C {devices/lab_pin.sym} 440 1150 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 1120 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {drives the PMOS switch gate, 5.8 um at C2; falls only once gn is low} 510 1100 0 0 0.15 0.15 {layer=8}
+T {drives the PMOS switch gate, up to 1.68 um for C4, C5, C9 and C10; falls only once gn is sensed low} 510 1100 0 0 0.15 0.15 {layer=8}
+C {devices/pmos_lv.sym} 840 0 0 0 {name=MPgs model=sg13_lv_pmos spiceprefix=X w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l300 sig_type=std_logic lab=gn_sense_b}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l301 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {weak PMOS: gn_sense_b rises only once gn is below about 0.35 V, so the PMOS switch waits for the NMOS to be off} 930 -20 0 0 0.15 0.15 {layer=8}
+C {devices/nmos_lv.sym} 840 160 0 0 {name=MNgs model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u}
+C {devices/lab_pin.sym} 860 130 0 1 {name=l304 sig_type=std_logic lab=gn_sense_b}
+C {devices/lab_pin.sym} 820 160 0 0 {name=l305 sig_type=std_logic lab=gn}
+C {devices/lab_pin.sym} 860 190 0 1 {name=l306 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 160 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {weak PMOS: gn_sense_b rises only once gn is below about 0.35 V, so the PMOS switch waits for the NMOS to be off} 930 140 0 0 0.15 0.15 {layer=8}
 T {Bottom-plate switch driver, break-before-make} -600 -200 0 0 0.4 0.4 {layer=4}

@@ -6,22 +6,19 @@ source [file join $here sfdr.tcl]
 
 namespace eval sampler {}
 
-# The deck writes one row per held sample: the differential top-plate voltage, the capacitance that the
-# bottom plates switch onto one top plate and the input's peak differential amplitude (both constant).
+# The deck writes one row per held sample: the differential top-plate voltage and the input's peak
+# differential amplitude (constant). The input gain is the held fundamental over the input's amplitude.
 proc sampler::figures {path} {
     set data [wrdata::read $path]
     set held [wrdata::column $data held]
-    set switched [lindex [wrdata::column $data switched_f] 0]
     set input_peak [lindex [wrdata::column $data input_peak_v] 0]
-    if {$input_peak <= 0 || $switched <= 0} {
-        error "sampler: $path gives no positive input amplitude or switched capacitance"
+    if {$input_peak <= 0} {
+        error "sampler: $path gives no positive input amplitude"
     }
 
-    set attenuation [expr {[sfdr::fundamental_amplitude $held] / $input_peak}]
     return [dict create \
         sfdr_db [sfdr::sfdr_db $held] \
-        attenuation $attenuation \
-        top_plate_ff [expr {$switched / $attenuation * 1e15}]]
+        input_gain [expr {[sfdr::fundamental_amplitude $held] / $input_peak}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

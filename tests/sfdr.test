@@ -87,17 +87,16 @@ test sfdr-13 "a record with no tone fails" -body {
 test sampler-1 "the post script's figures from a written record" -body {
     set figures [sampler::figures [file join $cases sfdr_held.txt]]
     list [near [dict get $figures sfdr_db] 70.0 0.1] \
-         [near [dict get $figures attenuation] 0.88 1e-6] \
-         [near [dict get $figures top_plate_ff] [expr {500.0 / 0.88}] 1e-3]
-} -result {1 1 1}
+         [near [dict get $figures input_gain] 0.88 1e-6]
+} -result {1 1}
 
 test sampler-2 "a garbled sample in the record fails" -body {
     sampler::figures [file join $cases sfdr_held_garbled.txt]
 } -returnCodes error -match glob -result "*line 39: '-nan' is not a number*"
 
-test sampler-3 "a record without the switched capacitance fails" -body {
-    sampler::figures [file join $cases sfdr_held_no_capacitance.txt]
-} -returnCodes error -match glob -result "*no vector 'switched_f'*"
+test sampler-3 "a record without the input amplitude fails" -body {
+    sampler::figures [file join $cases sfdr_held_no_amplitude.txt]
+} -returnCodes error -match glob -result "*no vector 'input_peak_v'*"
 
 test sampler-4 "a missing record fails" -body {
     sampler::figures [file join $cases no_such_record.txt]
