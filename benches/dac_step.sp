@@ -3,12 +3,15 @@
 .include $ROOT/spice/comparator.spice
 
 * The samplers stay in hold. The calibration reset puts the top plates at vcal and the bridge nodes at
-* vmid until 20 ns; C2 then goes to ground at 30 ns and C8 at 50 ns.
+* vmid until 20 ns. C8 goes to ground at 30 ns, from balance, and C2 at 45 ns.
 .param trelease = 20n
-.param tc2 = 30n
-.param tc8 = 50n
-.param tsettled = 15n
-.param tstop = {tc8 + tsettled + 1n}
+.param tc8 = 30n
+.param tc2 = 45n
+.param tsettled = 10n
+
+* error left 1.6 ns after the top plate's midpoint, the settling time that the step timing allows
+.param tbudget = 1.6n
+.param tstop = {tc2 + tsettled + 1n}
 
 vdd vdd 0 {vdd}
 vdd_bench vdd_bench 0 {vdd}
@@ -106,21 +109,26 @@ XCw_comp_clk comp_clk 0 cparasitic C=10f
 .csparam tc2_cs = {tc2}
 .csparam tc8_cs = {tc8}
 .csparam tsettled_cs = {tsettled}
+.csparam tbudget_cs = {tbudget}
 .csparam vdd_cs = {vdd}
 
 .control
 set num_threads=1
 save top_p top_n bit_p2 bit_p8 bp_p2 bp_p8
 run
+let top = v(top_p) - v(top_n)
 
-* Time constant from the tail of each step, 90 to 99 % of the way, where the driver's edge is over:
-* tau = (t99 - t90)/ln(10). The delay runs from the bit's midpoint to the top plate's.
+* Time constant from 50 to 90 % of the step, tau = (t90 - t50)/ln(5), which still holds some of the
+* driver's edge and so reads long. Past 99 % the comparator pulls both plates over several ns, which
+* the error at 1.6 ns shows apart. The delay runs from the bit's midpoint to the top plate's. Steps are
+* read on top_p - top_n, which takes out the comparator's common-mode pull.
 * A failed meas keeps its old value, so each one starts from a value no node can have.
 let unset = -1e9
 let failed = 0
 let half = vdd_cs/2
 let taus = vector(2)
 let delays = vector(2)
+let errors = vector(2)
 let starts = vector(2)
 let starts[0] = tc2_cs
 let starts[1] = tc8_cs
@@ -134,22 +142,23 @@ while d lt 2
   let t_end = t_start + tsettled_cs
   let top_start = unset
   let top_end = unset
-  meas tran top_start find v(top_p) at=$&t_start
-  meas tran top_end find v(top_p) at=$&t_end
+  meas tran top_start find top at=$&t_start
+  meas tran top_end find top at=$&t_end
   let level50 = top_start + 0.5*(top_end - top_start)
   let level90 = top_start + 0.9*(top_end - top_start)
-  let level99 = top_start + 0.99*(top_end - top_start)
   let t_bit = unset
   let t50 = unset
   let t90 = unset
-  let t99 = unset
+  let top_late = unset
   meas tran t_bit when v($bit)=$&half rise=1 from=$&t_start
-  meas tran t50 when v(top_p)=$&level50 fall=1 from=$&t_start
-  meas tran t90 when v(top_p)=$&level90 fall=1 from=$&t_start
-  meas tran t99 when v(top_p)=$&level99 fall=1 from=$&t_start
+  meas tran t50 when top=$&level50 fall=1 from=$&t_start
+  meas tran t90 when top=$&level90 fall=1 from=$&t_start
+  let t_late = t50 + tbudget_cs
+  meas tran top_late find top at=$&t_late
   let failed = failed + (top_start eq unset) + (top_end eq unset) + (t_bit eq unset)
-  let failed = failed + (t50 eq unset) + (t90 eq unset) + (t99 eq unset)
-  let taus[d] = (t99 - t90)/ln(10)*1e12
+  let failed = failed + (t50 eq unset) + (t90 eq unset) + (top_late eq unset)
+  let taus[d] = (t90 - t50)/ln(5)*1e12
+  let errors[d] = abs((top_end - top_late)/(top_end - top_start))*100
   let delays[d] = (t50 - t_bit)*1e12
   let d = d + 1
 end
@@ -162,7 +171,9 @@ let tau_c2_ps = taus[0]
 let tau_c8_ps = taus[1]
 let delay_c2_ps = delays[0]
 let delay_c8_ps = delays[1]
+let error_c2_pct = errors[0]
+let error_c8_pct = errors[1]
 let tau_max_ps = vecmax(taus)
-print tau_c2_ps tau_c8_ps tau_max_ps delay_c2_ps delay_c8_ps
+print tau_c2_ps tau_c8_ps tau_max_ps delay_c2_ps delay_c8_ps error_c2_pct error_c8_pct
 .endc
 .end

@@ -23,8 +23,9 @@
 .param tdroop = {12*tclk}
 
 * The first warm-up frame samples a mid-scale input and C2 goes to ground on both sides 40 ns into its
-* hold, for the attenuation; the tone starts with the second frame.
-.param ttone = {tfirst - frame}
+* hold, for the attenuation. The tone then enters at a zero crossing, with the phase that a tone started
+* at 30 degrees at t = 0 would have there.
+.param ttone = {(0.5 - 30/360)/fin}
 .param tstep_c2 = {tfirst - 2*frame + ttrack + 40n}
 .param tstep_read = 5n
 
@@ -41,8 +42,8 @@ XCref4 vref 0 cap_cmim w=36.5u l=36.5u
 XCref5 vref 0 cap_cmim w=36.5u l=36.5u
 
 * input tone, 100 ohm per side
-vinp inp_src 0 sin({vcm} {vpeak/2} {fin} {ttone} 0 30)
-vinn inn_src 0 sin({vcm} {-vpeak/2} {fin} {ttone} 0 30)
+vinp inp_src 0 sin({vcm} {vpeak/2} {fin} {ttone} 0 180)
+vinn inn_src 0 sin({vcm} {-vpeak/2} {fin} {ttone} 0 180)
 rinp inp_src inp 100
 rinn inn_src inn 100
 

@@ -61,12 +61,60 @@ Hold rose too late
 
 Sampler bench too slow
    ``.tran 20p`` held the step at 20 ps and a run took over 25 minutes. With a 1 ns print step the
-   sine still keeps steps near 350 ps, and a run takes about 5 minutes at tt. At ss_cold it still
-   takes about 17 minutes.
+   sine still kept steps near 350 ps, and a run took about 5 minutes at tt and 17 at ss_cold. The
+   bench now runs at reltol = 1e-3 with a 2 ns step ceiling. We checked this on the first cut's
+   load (30 fF per top plate) at tt: the SFDR went from 105.8 to 104.6 dB, the input gain and the
+   C2 step agreed to 1e-6 and 10 uV, and the run took 2.9 minutes instead of 6.6.
+
+Bootstrap gate overstress at ff_cold
+   At track start MNbottom let go of boost_bot at the moment MPgate joined the gate to boost_top,
+   so the gate's charge came from the boost capacitor with its bottom plate floating. boost_bot
+   fell to -0.33 V, and MNstart saw 1.71 V from gate to source (stress bench, ff_cold). MNbottom
+   is now 8 um and is released by its own signal, bottom_on, which falls two slow stages (a
+   minimum NMOS discharging 50 fF each) after ``on`` rises: 0.75 ns at ff_cold, against 0.6 ns for
+   the gate to charge. MPcharge is 3 um, so most of the gate's charge comes from VDD. boost_bot now
+   dips to -31 mV, and the largest level that any device holds for 100 ps is 1.334 V at ff_cold
+   (1.096 V at ss_hot, 1.212 V at tt).
+
+Device voltages above VDD that remain at ff_cold (open)
+   The 1.334 V is MNbottom at hold start: MNoff pulls the gate down while MPgate still joins it to
+   boost_top, which drags boost_bot 45 mV below ground while MNbottom turns on. Turning MPgate off
+   before the gate falls would remove it. The instant peaks of 1.34 to 1.38 V are edge kicks of
+   ordinary gates, which the bench's own standard-cell buffer shows too (sample reaches 1.35 V), so
+   the stress row reads the level held for 100 ps.
+
+Sampler SFDR with the comparator on the top plates (open)
+   With the comparator in place of the 30 fF stand-ins the held samples give 41.7 dB at tt and
+   50.4 dB at ss_cold, against 105.8 dB with the stand-ins and the same bootstrap. Each top plate
+   swings from 0 to 0.89 V in hold, which turns one transistor of the preamplifier pair off, and
+   the pair's input capacitance changes with it. The held differential voltage then carries the
+   third harmonic of that charge-to-voltage curve. The converter's decisions are taken near
+   balance, where both plates see the same capacitance, so the code does not follow it to first
+   order, but the sampler row reads the held voltage and misses. The remedy lies in the
+   comparator's input capacitance. The same load makes the held difference drift by 0.69 LSB at tt
+   over 12 cycles, as the preamplifier's inner nodes settle after the hold step.
 
 Measurement scripts accepted nan
    Tcl's ``string is double`` accepts nan and inf, so a failed simulation could have passed a
    garbled record to the SFDR. The wrdata reader and ``sfdr::check`` refuse both.
+
+Drivers
+-------
+
+Break-before-make margin of 19 ps at ss_hot
+   The NAND that drives the PMOS switch gate took gn_b, the node before the gn inverter, so when a
+   bit fell the PMOS switch of C2 started to turn on while its NMOS gate was still falling through
+   the inverter. The bpdrv bench gave 19.2 ps at ss_hot from the NMOS leaving to the PMOS
+   conducting. The NAND now takes gn itself through a sense inverter with a weak PMOS, which
+   switches near 0.35 V, and the drivers come in three sizes (bpdrv_large for C2, C3 and C8, bpdrv
+   for C4, C5, C9 and C10, bpdrv_small for the rest). The smallest gap is now 52.5 ps (ff_cold) and
+   the slowest launch 452 ps (ss_cold, large driver, bit falling).
+
+Settling read on one top plate
+   The first DAC step bench read C2's step on top_p alone and gave a time constant of 263 ps at
+   ss_hot. The comparator pulls top_n along as top_p falls, through the preamplifier's tail, and
+   that slow common part sat in the tail of the step. The bench now reads top_p - top_n, which gives
+   87 ps for C2 and 248 ps for C8.
 
 Controller and co-simulation
 ----------------------------
