@@ -64,7 +64,9 @@ Sampler bench too slow
    sine still kept steps near 350 ps, and a run took about 5 minutes at tt and 17 at ss_cold. The
    bench now runs at reltol = 1e-3 with a 2 ns step ceiling. We checked this on the first cut's
    load (30 fF per top plate) at tt: the SFDR went from 105.8 to 104.6 dB, the input gain and the
-   C2 step agreed to 1e-6 and 10 uV, and the run took 2.9 minutes instead of 6.6.
+   C2 step agreed to 1e-6 and 10 uV, and the run took 2.9 minutes instead of 6.6. With the
+   comparator the bench takes 3.5 minutes at tt, 3.3 at ss_hot, 3.4 at ff_cold and 13.1 at ss_cold,
+   which is still too long at ss_cold (open).
 
 Bootstrap gate overstress at ff_cold
    At track start MNbottom let go of boost_bot at the moment MPgate joined the gate to boost_top,
@@ -84,8 +86,9 @@ Device voltages above VDD that remain at ff_cold (open)
    the stress row reads the level held for 100 ps.
 
 Sampler SFDR with the comparator on the top plates (open)
-   With the comparator in place of the 30 fF stand-ins the held samples give 41.7 dB at tt and
-   50.4 dB at ss_cold, against 105.8 dB with the stand-ins and the same bootstrap. Each top plate
+   With the comparator in place of the 30 fF stand-ins the held samples give 41.7 dB at tt,
+   42.1 dB at ss_hot, 50.4 dB at ss_cold and 40.5 dB at ff_cold (sampler bench, schematic), against
+   105.8 dB at tt with the stand-ins and the same bootstrap. Each top plate
    swings from 0 to 0.89 V in hold, which turns one transistor of the preamplifier pair off, and
    the pair's input capacitance changes with it. The held differential voltage then carries the
    third harmonic of that charge-to-voltage curve. The converter's decisions are taken near
@@ -113,8 +116,18 @@ Break-before-make margin of 19 ps at ss_hot
 Settling read on one top plate
    The first DAC step bench read C2's step on top_p alone and gave a time constant of 263 ps at
    ss_hot. The comparator pulls top_n along as top_p falls, through the preamplifier's tail, and
-   that slow common part sat in the tail of the step. The bench now reads top_p - top_n, which gives
-   87 ps for C2 and 248 ps for C8.
+   that slow common part sat in the tail of the step. The 90 to 99 % tail also held a slow pull of
+   about 0.4 % from the comparator, and a second calibration reset was too slow through its 0.15 um
+   switch to bring the plates back to balance for C8. The bench now steps C8 first, from balance,
+   reads top_p - top_n from 50 to 90 %, and prints the error left 1.6 ns after the midpoint apart.
+   At ss_hot this gives 132 ps for C2 and 175 ps for C8.
+
+LSB segment light against the MSB segment (open)
+   With no mismatch the dac_weights bench gives the LSB segment 0.951 of its nominal weight
+   against the MSB segment at tt (0.948 to 0.954 over 8 seeds), about 0.56 LSB over the segment,
+   which calibration does not measure. The bridge node's 15 fF of wiring and the junctions of its
+   reset switches load the node. The bench scales each segment by its own sum, so its weight
+   errors show mismatch only, and prints the segment's gain apart.
 
 Controller and co-simulation
 ----------------------------
