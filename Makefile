@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 KIT := $(PDK_ROOT)/ihp-sg13g2
 
-CELLS := bootstrap cdac bpdrv refgen preamp strongarm bias clkbuf
+CELLS := bootstrap cdac bpdrv refgen preamp strongarm bias equaliser clkbuf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 # xschem wants a ~/.xschem folder, and runs started together need the in-memory undo
