@@ -24,10 +24,10 @@ T {Loads} -80 380 0 0 0.35 0.35 {}
 C {devices/nmos_lv.sym} 0 500 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
 T {diode, 12/0.5 holds VGS under 0.35 V at ss_cold} 60 460 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 900 500 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
-T {matches MD1, its area sets the pole, 0.25 ns at ss_hot} 960 460 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 0 650 0 0 {name=MB1 model=sg13_lv_nmos spiceprefix=X w=3.6u l=1u ng=9 ad=0.744p as=0.744p pd=7.72u ps=7.72u}
-T {bleed, nine bias units, takes 68 % of the branch for a gain of 2} 60 610 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 900 650 0 0 {name=MB2 model=sg13_lv_nmos spiceprefix=X w=3.6u l=1u ng=9 ad=0.744p as=0.744p pd=7.72u ps=7.72u}
+T {matches MD1} 960 460 0 0 0.2 0.2 {}
+C {devices/nmos_lv.sym} 0 650 0 0 {name=MB1 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=10 ad=0.76p as=0.88p pd=7.8u ps=9.2u}
+T {bleed, ten bias units, takes about 80 % of the branch for a gain of 2.2 at ss_hot and a lower noise bandwidth} 60 610 0 0 0.2 0.2 {}
+C {devices/nmos_lv.sym} 900 650 0 0 {name=MB2 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=10 ad=0.76p as=0.88p pd=7.8u ps=9.2u}
 T {matches MB1, unit fingers keep the ratio to the tail over corners} 960 610 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
@@ -57,3 +57,12 @@ C {devices/lab_pin.sym} 920 620 0 1 {name=l33 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 880 650 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {Output capacitors} -80 780 0 0 0.35 0.35 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CL1 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+T {about 45 fF, sets the pole at 0.68 ns at ss_hot and so the noise bandwidth. The equaliser clears what the slower output would remember} 40 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CL2 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+T {matches CL1} 940 860 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 870 0 1 {name=l37 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 0 930 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 900 870 0 1 {name=l39 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 900 930 0 1 {name=l40 sig_type=std_logic lab=vss}

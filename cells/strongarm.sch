@@ -17,11 +17,11 @@ T {drives the tail and four resets, about 15 fF} 60 -40 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 900 0 0 0 {name=MCN model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 T {half of MCP} 960 -40 0 0 0.2 0.2 {}
 T {Input stage} -80 130 0 0 0.35 0.35 {}
-C {devices/pmos_lv.sym} 0 250 0 0 {name=MT model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u}
-T {tail switch, sets the integrating current} 60 210 0 0 0.2 0.2 {}
-C {devices/pmos_lv.sym} 900 250 0 0 {name=M1 model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u}
-T {input pair, loads the preamp by about 5 fF} 960 210 0 0 0.2 0.2 {}
-C {devices/pmos_lv.sym} 0 400 0 0 {name=M2 model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u}
+C {devices/pmos_lv.sym} 0 250 0 0 {name=MT model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
+T {tail switch, sets the integrating current. Narrow for a longer window and less noise, decision 1.3 ns at ss_hot} 60 210 0 0 0.2 0.2 {}
+C {devices/pmos_lv.sym} 900 250 0 0 {name=M1 model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
+T {input pair, wide for a low overdrive and so a low latch noise, loads the preamp by about 15 fF} 960 210 0 0 0.2 0.2 {}
+C {devices/pmos_lv.sym} 0 400 0 0 {name=M2 model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
 T {matches M1} 60 360 0 0 0.2 0.2 {}
 C {devices/pmos_lv.sym} 900 400 0 0 {name=MCA model=sg13_lv_pmos spiceprefix=X w=2u l=1.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 T {gate capacitor on da, large only while da is below VDD - Vtp} 960 360 0 0 0.2 0.2 {}

@@ -77,16 +77,53 @@ proc noise::input_referred {data window} {
     return [dict create rms [expr {$rms / $gain}] gain $gain]
 }
 
-# The window length from the deck's one-line file "window SECONDS".
-proc noise::read_window {path} {
+# A positive number from the deck's one-line file "NAME VALUE"; unit names the value in the error.
+proc noise::read_value {path name unit} {
     if {![file readable $path]} {
         error "noise: cannot read $path"
     }
     set channel [open $path r]
     set words [regexp -all -inline {\S+} [read $channel]]
     close $channel
-    if {[llength $words] != 2 || [lindex $words 0] ne "window" || ![string is double -strict [lindex $words 1]]} {
-        error "noise: $path should read 'window SECONDS', not '[join $words]'"
+    if {[llength $words] != 2 || [lindex $words 0] ne $name || ![string is double -strict [lindex $words 1]]} {
+        error "noise: $path should read '$name $unit', not '[join $words]'"
     }
-    return [lindex $words 1]
+    set value [lindex $words 1]
+    if {$value != $value || !($value > 0) || $value == Inf} {
+        error "noise: $name in $path must be positive and finite, not $value"
+    }
+    return $value
+}
+
+# The window length from the deck's one-line file "window SECONDS".
+proc noise::read_window {path} {
+    return [noise::read_value $path window SECONDS]
+}
+
+# Input-referred rms of preamplifier and latch, with the latch's part referred through the
+# preamplifier's gain over the latch window instead of its DC gain. total and preamp are both
+# referred through the DC gain; their quadrature difference is the latch's part.
+proc noise::refer {total preamp dc_gain window_gain} {
+    foreach {name value} [list total $total preamp $preamp "DC gain" $dc_gain "window gain" $window_gain] {
+        if {![string is double -strict $value] || $value != $value || !($value > 0) || $value == Inf} {
+            error "noise: the $name must be a positive number, not '$value'"
+        }
+    }
+    if {$preamp > $total} {
+        error "noise: the preamplifier alone ($preamp) is above the total ($total)"
+    }
+    set latch [expr {sqrt($total ** 2 - $preamp ** 2) * $dc_gain / $window_gain}]
+    return [dict create rms [expr {hypot($preamp, $latch)}] latch $latch]
+}
+
+# Noise at the converter's input in LSB: the comparator's input noise divided by the DAC's
+# attenuation and by one LSB.
+proc noise::at_input {rms attenuation lsb} {
+    if {![string is double -strict $attenuation] || !($attenuation > 0) || $attenuation > 1} {
+        error "noise: the attenuation must be in (0, 1], not '$attenuation'"
+    }
+    if {![string is double -strict $lsb] || !($lsb > 0)} {
+        error "noise: the LSB must be positive, not '$lsb'"
+    }
+    return [expr {$rms / $attenuation / $lsb}]
 }

@@ -106,4 +106,54 @@ test noise-17 "a missing window file fails" -body {
     noise::read_window [file join $cases no_such_window.txt]
 } -returnCodes error -match glob -result "*cannot read*"
 
+# total 500 uV and preamplifier 300 uV leave 400 uV for the latch; at half the DC gain in the
+# window the latch part doubles to 800 uV, and the sum is sqrt(300^2 + 800^2) = 854.4 uV
+test noise-18 "the latch part is referred through the window gain" -body {
+    set result [noise::refer 500e-6 300e-6 2.0 1.0]
+    list [format %.1f [expr {[dict get $result rms] * 1e6}]] [format %.1f [expr {[dict get $result latch] * 1e6}]]
+} -result {854.4 800.0}
+
+test noise-19 "a window gain above the DC gain lowers the latch part" -body {
+    set result [noise::refer 500e-6 300e-6 2.0 4.0]
+    format %.1f [expr {[dict get $result rms] * 1e6}]
+} -result 360.6
+
+test noise-20 "equal gains give back the total" -body {
+    set result [noise::refer 500e-6 300e-6 1.7 1.7]
+    format %.1f [expr {[dict get $result rms] * 1e6}]
+} -result 500.0
+
+test noise-21 "a preamplifier noise above the total fails" -body {
+    noise::refer 300e-6 500e-6 2.0 1.0
+} -returnCodes error -match glob -result "*above the total*"
+
+test noise-22 "a window gain of zero fails" -body {
+    noise::refer 500e-6 300e-6 2.0 0
+} -returnCodes error -match glob -result "*window gain must be a positive number*"
+
+test noise-23 "a window gain that is no number fails" -body {
+    noise::refer 500e-6 300e-6 2.0 nan
+} -returnCodes error -match glob -result "*window gain must be a positive number*"
+
+# 390.6 uV at the comparator through an attenuation of 0.8 is 0.25 LSB of 1.953 mV
+test noise-24 "noise at the converter's input divides by attenuation and LSB" -body {
+    format %.4f [noise::at_input 390.625e-6 0.8 [expr {2.0 / 1024}]]
+} -result 0.2500
+
+test noise-25 "an attenuation above 1 fails" -body {
+    noise::at_input 390e-6 1.2 [expr {2.0 / 1024}]
+} -returnCodes error -match glob -result "*attenuation must be in*"
+
+test noise-26 "the gain file is read" -body {
+    noise::read_value [file join $cases noise_gain.txt] window_gain GAIN
+} -result 1.5492
+
+test noise-27 "a gain file under another name fails" -body {
+    noise::read_value [file join $cases noise_gain.txt] attenuation RATIO
+} -returnCodes error -match glob -result "*should read 'attenuation RATIO'*"
+
+test noise-28 "a negative value in a figure file fails" -body {
+    noise::read_value [file join $cases noise_gain_negative.txt] window_gain GAIN
+} -returnCodes error -match glob -result "*must be positive*"
+
 cleanupTests
