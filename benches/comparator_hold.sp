@@ -52,13 +52,26 @@ Vcm cm 0 {vcm}
 Rdcp cm inp 100meg
 Rdcn cm inn 100meg
 
-xcmp inp inn comp_clk comp compb vdd_cmp 0 comparator
+* The comparator's cells as its subcircuit joins them, the latch and the equaliser on supplies
+* of their own so that their power can be read
+Vlat vdd_lat_src 0 {vdd}
+Rlat vdd_lat_src vdd_lat 0.5
+Cdlat vdd_lat 0 20p
+Vclr vdd_clr_src 0 {vdd}
+Rclr vdd_clr_src vdd_clr 0.5
+Cdclr vdd_clr 0 20p
+xbias vbp vbn vdd_cmp 0 bias
+xpre inp inn vbp vbn outp outn vdd_cmp 0 preamp
+xlatch outp outn comp_clk comp compb vdd_lat 0 strongarm
+xclear outp outn comp_clk vdd_clr 0 equaliser
+xwp outp 0 cparasitic c=2f
+xwn outn 0 cparasitic c=2f
 xcompload comp_load comp vdd 0 sg13g2_buf_2
 xcompbload compb_load compb vdd 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(comp) v(comp_clk) v(vdd_src) v(inp) v(inn) i(vcmp) i(vclb)
+save v(comp) v(comp_clk) v(vdd_src) v(inp) v(inn) i(vcmp) i(vclb) i(vlat) i(vclr)
 tran 2p 76n 0 2p
 
 * cycle k is positive for even k, so comp must be 1 after its high phase
@@ -120,11 +133,25 @@ let hold_errors = errors
 let phases_checked = checked
 let decision_ns = worst * 1e9
 let input_uv = smallest * 1e6
+let icmp = 0
+let iclk = 0
+let ilat = 0
+let iclr = 0
 meas tran icmp avg i(vcmp) from=12.5n to=75n
 meas tran iclk avg i(vclb) from=12.5n to=75n
+meas tran ilat avg i(vlat) from=12.5n to=75n
+meas tran iclr avg i(vclr) from=12.5n to=75n
+if icmp ge 0 or iclk ge 0 or ilat ge 0 or iclr ge 0
+  echo "comparator_hold: a supply current was not measured"
+  let hold_errors = hold_errors + 100
+end
 let comparator_uw = -icmp * v(vdd_src)[0] * 1e6
 let clkbuf_uw = -iclk * v(vdd_src)[0] * 1e6
-print hold_errors phases_checked decision_ns input_uv comparator_uw clkbuf_uw
+let preamp_bias_uw = comparator_uw
+let latch_uw = -ilat * v(vdd_src)[0] * 1e6
+let clear_uw = -iclr * v(vdd_src)[0] * 1e6
+let comparator_uw = preamp_bias_uw + latch_uw + clear_uw
+print hold_errors phases_checked decision_ns input_uv comparator_uw clkbuf_uw latch_uw clear_uw preamp_bias_uw
 .endc
 
 .end

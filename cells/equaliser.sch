@@ -22,12 +22,12 @@ C {devices/lab_pin.sym} 920 -30 0 1 {name=l5 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l6 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R1 model=rppd spiceprefix=X w=0.5e-6 l=42e-6 body=vss b=0 m=1}
-T {about 21.5 kohm at tt. rppd, because its spread over corners is the smallest of the kit's resistors} 40 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R1 model=rppd spiceprefix=X w=0.5e-6 l=122e-6 body=vss b=0 m=1}
+T {about 62 kohm at tt. rppd, because its spread over corners is the smallest of the kit's resistors. Its own capacitance is part of the delay} 40 110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l9 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 0 180 0 1 {name=l10 sig_type=std_logic lab=ramp}
-C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-T {about 100 fF. With R1 the clear ends 1.6 ns (ff_cold) to 2.9 ns (ss_cold) after the fall, after the latest DAC launch and before the next rise} 940 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 150 0 0 {name=C1 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {about 24 fF, small because it is charged every cycle. With R1 the clear ends 1.6 ns (ff_cold) to 2.9 ns (ss_cold) after the fall, after the latest DAC launch and before the next rise} 940 110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 120 0 1 {name=l11 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 900 180 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {devices/nmos_lv.sym} 0 225 0 0 {name=MRS model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u}
