@@ -62,10 +62,12 @@ if tail_start < 5e-6 or tail_final < 5e-6
 end
 
 * The hold step couples through the pair's gates and the tail onto vbp. Largest drop of the
-* tail current after the step, and the time until it is back within 2 %.
+* tail current below its final value after the step, and the time until it is back within
+* 2 %. The first 5 ns carry the pair's displacement current and are left out of the drop.
 let after = time ge thold_cs
-let drop = (tail_start - tail) * after
-let kick_pct = vecmax(drop) / tail_start * 100
+let late = time ge thold_cs + 5e-9
+let drop = (tail_final - tail) * late
+let kick_pct = vecmax(drop) / tail_final * 100
 let away = (abs(tail - tail_final) gt 0.02 * tail_final) * after
 let kick_ns = (vecmax(time * away) - thold_cs) * 1e9
 if kick_ns < 0

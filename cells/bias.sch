@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 0 980 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 920 0 1 {name=l35 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 900 980 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Decoupling} -80 1080 0 0 0.35 0.35 {}
-C {devices/pmos_lv.sym} 0 1200 0 0 {name=MCD model=sg13_lv_pmos spiceprefix=X w=20u l=10u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u}
-T {about 1.7 pF from vbp to vdd. The hold step lifts the tail and kicks vbp through the 75 um tail gate; this keeps the tail within a few percent} 60 1160 0 0 0.2 0.2 {}
+C {devices/pmos_lv.sym} 0 1200 0 0 {name=MCD model=sg13_lv_pmos spiceprefix=X w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u}
+T {about 0.85 pF from vbp to vdd against the hold step, which lifts the tail node and kicks vbp through the tail device. Twice this takes the start-up to 1.9 us at ss_cold} 60 1160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l38 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l39 sig_type=std_logic lab=vdd}
