@@ -93,29 +93,110 @@ Valid came too early for the code reader
 Comparator
 ----------
 
-Late decisions repeat the early ones at ss_cold (open)
-   At ss_cold the convert bench gives 43, 360, 663 and 980 for -90, -30, +30 and +90 % and a line
-   error of 4.2 LSB, and convert_fast gives the same codes at tt. The recorded top plates end a
-   conversion at -90 % 8.3 LSB apart, against 0.5 LSB at tt, and during the first evaluation,
-   before any DAC move, they move by up to 2.8 LSB (0.25 LSB at tt). The hold bench at half an
-   LSB cannot show this.
+Late decisions repeated the early ones at ss_cold
+   In the first cut the convert bench gave 43, 360, 663 and 980 at ss_cold for -90, -30, +30 and
+   +90 %, a line error of 4.2 LSB. The bleed sinks take most of each branch current, so for an
+   input above about 20 mV at ss_cold the off-side input device carries less than its bleed, that
+   output falls to 0 V and its diode turns off. When the residue becomes small again the output
+   climbs back on the little current left over, which takes several nanoseconds. Each fall of
+   the comparator clock also pulls about 7 fC out of each preamplifier output through the
+   StrongARM pair, which the diodes cannot return. The recovery bench (large first residues,
+   then half-LSB residues of the other sign, DAC steps launched 1.5 ns after each falling edge)
+   showed 4 wrong late decisions at ss_cold, always decision 5 after a 39.5 LSB residue.
 
-   The cause is the preamplifier's overdrive recovery. The bleed sinks take 68 % of each branch
-   current, so for an input above about 40 mV the off-side input device carries less than the
-   bleed, that output is pulled to 0 V and its diode turns off. When the residue becomes small
-   again the output climbs back on the little current left over, which takes several
-   nanoseconds at ss_cold with a tail of 17 to 19 uA. At decision 5, 2 ns after the DAC step, the
-   preamplifier still put out +122 mV for an input of -3.4 mV. A comparator-only bench of
-   conversion-like sequences (large first decisions, then half-LSB residues of the other sign,
-   DAC steps launched 1.5 ns after the falling edge) showed 4 wrong late decisions at ss_cold and
-   2 at tt and ff_cold.
+   Attempt 1 put rhigh resistors in place of the diodes and bleeds. The recovery bench then
+   passed at every corner, but the specification asks for a diode-loaded preamplifier, so it was
+   not taken.
 
-   First attempt: rhigh load resistors of about 5.6 kohm in place of the diodes and bleeds, with
-   a 0.25 um input pair to keep the noise at 382 to 481 uV. That bench then showed no wrong
-   decision at any corner, and hold, noise and start-up still passed. It was not taken into the
-   design, because the specification asks for a diode-loaded preamplifier, and it was not run in
-   the whole converter. The next attempt keeps the diode loads and stops them turning off, with
-   a smaller bleed share or a resistor beside each diode.
+   Attempt 2 keeps the diode loads and adds the equaliser cell, a switch across outp and outn
+   that is closed from just after the clock falls until the DAC has moved. The pulse comes from
+   the comparator clock through an RC delay and a NOR gate. While it is on, neither output can
+   run away, and the preamplifier starts every decision from a balanced state, so nothing of the
+   previous residue is left. The recovery bench shows no wrong decision at any corner, and the
+   convert bench gives 52, 358, 664 and 971 at ss_cold (0.41 LSB) and 52, 358, 665 and 971 at tt
+   (0.30 LSB), schematic.
+
+Latch kick onto the preamplifier
+   The StrongARM's tail rises with the clock and lifts the preamplifier outputs by 20 to 85 mV
+   while the latch integrates, which lowers the preamplifier's gain in that window. Dummy PMOS
+   devices on the preamplifier outputs, driven by the latch's inverted clock, were tried to
+   cancel this. They switch about 30 ps ahead of the tail, so the outputs dipped by 30 mV and were
+   still moving through the window, and the dummies were left out. The equaliser removes the
+   memory that the fall kick used to leave, and the noise bench measures the gain in the window
+   instead of assuming the DC gain.
+
+Clear pulse ended before the DAC moved at ff_cold
+   With the slower, lower-noise preamplifier below, the first clear pulse ended 1.36 ns after the
+   fall at ff_cold, ahead of the DAC step at 1.5 ns, and the recovery bench showed 4 wrong
+   decisions there. The RC node was also not emptied while the clock was high, so with a longer
+   resistor the pulse vanished at ss_cold. A reset device now empties the ramp capacitor while
+   clk is high, a wide first inverter keeps the resistor in charge of the delay, and the pulse
+   ends 1.6 ns (ff_cold) to 2.8 ns (ss_cold) after the fall. The spread comes mostly from the
+   inverter threshold and the resistor over the corners.
+
+Equaliser burned 25 uW
+   A 100 fF ramp capacitor charged every cycle took 25 uW at tt. A 24 fF capacitor with a 62 kohm
+   rppd resistor brings it to about 15 uW, much of which is the resistor's own capacitance and
+   the crossing current of the inverter on the slow ramp.
+
+Noise referred through the wrong gain, and too high at the converter's input (open)
+   The latch's noise used to be referred through the preamplifier's DC gain. The comparator_noise
+   bench now also runs the clocked comparator at plus and minus 0.43 mV, takes the mean
+   preamplifier output over the latch window, and refers the latch's part through that gain.
+   It also puts the cdac cell on a second comparator and swaps C2 on both sides about 0 V, which
+   gives the attenuation (0.72 to 0.79), and prints the noise at the converter's input.
+
+   The first cut's comparator gave 533 uV and 0.363 LSB at ss_hot. The attempts, all at ss_hot
+   with the schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change
+        - noise at the input
+      * - 1
+        - bleed of ten bias units instead of nine, gain 2.2
+        - 0.326 LSB
+      * - 2
+        - and 30 fF of MIM capacitance on each preamplifier output
+        - 0.288 LSB
+      * - 3
+        - and 45 fF, latch tail switch 2 um, latch pair 12 um
+        - 0.243 LSB, but the clear pulse then ends too early at ff_cold
+      * - 4
+        - clear pulse lengthened to hold ff_cold
+        - 0.271 LSB
+      * - 5
+        - small ramp capacitor, pulse ends 0.13 ns earlier at ss_hot
+        - 0.262 LSB
+
+   Attempt 5 is the design. It meets 0.25 LSB at tt (0.206), ss_cold (0.178) and ff_cold
+   (0.184) but not at ss_hot, where the preamplifier (tau 0.68 ns) has the least time between
+   the end of the clear pulse and the latch window and keeps 67 % of its DC gain there. Doubling
+   the latch's integration capacitors gave 0.25 LSB in attempt 3 but costs about 9 uW in the
+   latch, which is already over its share. A clear pulse whose end tracks the clock period
+   rather than a fixed delay would give ss_hot back its time.
+
+Decision slower at ss_hot
+   The narrower latch tail switch lengthens the integration window for less noise, and the
+   decision at half an LSB now takes 1.29 ns at ss_hot (1.60 ns at ss_cold) against 1.2 ns in the step budget. The
+   controller still captures 1.8 ns later, on the falling edge.
+
+Bias kicked by the hold step
+   The hold step lifts the preamplifier's tail node by 0.44 V, which pulls vbp up through the
+   tail device and lowered the tail current by about 18 % at tt, recovering over 150 ns.
+   A 0.85 pF MOS capacitor from vbp to vdd limits the drop to 7 to 18 % over the corners (recovered within 2 % after 210 to 460 ns); with
+   1.7 pF the start-up at ss_cold took 1.93 us, too close to its 2 us limit. The start-up bench
+   now loads the preamplifier with the StrongARM and the equaliser, applies the hold step and
+   bounds the final tail current.
+
+Comparator offset above 5 mV (open)
+   Over 8 mismatch seeds at tt the offset ranges from -5.7 to +5.8 mV (sigma 3.5 mV), and two
+   seeds are outside plus and minus 5 mV. By hand, most of it is the latch pair (12 um by
+   0.13 um) seen through a window gain of about 2, followed by the bleed devices, whose 0.4 um
+   unit fingers match poorly and carry 80 % of each branch. Longer latch input devices and
+   larger bleed units, with the bias unit scaled alike, are the next step.
 
 Bleed ratio drifted over corners
    The bleed sources had 3 um fingers against a bias reference of one 1 um finger, so at ss_cold
@@ -125,7 +206,9 @@ Bleed ratio drifted over corners
 Preamplifier too slow at ss_hot
    A 2.5 um long bleed device went into triode and added about 17 fF to the output, giving a time
    constant of 0.34 ns at ss_hot. Bleed and bias NMOS are now 1 um long and the core was resized,
-   which gives 0.2485 ns.
+   which gives 0.2485 ns. Since the equaliser balances the outputs before every decision, the
+   preamplifier no longer has to forget the last residue within the step, and it is now slower
+   on purpose (0.68 ns at ss_hot, 45 fF on each output) for a lower noise bandwidth.
 
 Noise too high at ss_hot with an rppd bias resistor
    The constant-gm current barely rose with temperature. The bias resistor is now rhigh, whose

@@ -28,23 +28,31 @@ are not met or not built yet are listed in `signoff/pending`.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 0.30 | 4.20 (missed) | 0.30 |
-| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 52, 358, 665, 971 | 43, 360, 663, 980 | 52, 358, 665, 971 |
+| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 0.30 | 0.41 | FFLINE |
+| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 52, 358, 665, 971 | 52, 358, 664, 971 | FFCODES |
 | codes at -100 and +100 % (convert) | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | 0, 1023 |
 | bridge-node margin to -0.1 V and VDD + 0.1 V (convert) | at least 0 V | 0.23 | 0.10 | 0.06 | 0.32 |
 | worst DAC residue at an evaluation edge (convert) | | 0.44 LSB | 0.24 LSB | 2.27 LSB | 0.66 LSB |
 | sampler SFDR, 4.9 MHz, 2.0 Vppd (sampler) | at least 66 dB | 107.8 | 107.8 | 89.2 | 108.5 |
 | top-plate capacitance (sampler) | | 559 fF | 613 fF | 613 fF | 505 fF |
-| comparator input noise, estimated from .noise (comparator_noise) | at most 586 uV rms | 437 | 496 | 322 | 408 |
-| comparator decision time at half an LSB (comparator_hold) | | 0.66 ns | 1.07 ns | 1.46 ns | 0.42 ns |
+| comparator input noise, estimated from .noise (comparator_noise) | at most 586 uV rms | 300 | 390 | 273 | 258 |
+| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.206 | 0.262 (missed) | 0.178 | 0.184 |
+| DAC attenuation with the comparator, C2 step (comparator_noise) | | 0.748 | 0.763 | 0.785 | 0.719 |
+| wrong late decisions after large residues (comparator_recovery) | 0 | 0 | 0 | 0 | 0 |
+| comparator decision time at half an LSB (comparator_hold) | | 0.81 ns | 1.29 ns | 1.60 ns | 0.51 ns |
+| latch, equaliser, preamplifier and bias power (comparator_hold) | | 33.1, 14.7, 55.5 uW | 25.8, 11.2, 66.8 uW | 23.7, 10.6, 21.0 uW | 42.5, 20.2, 62.6 uW |
 | comparator hold errors at half an LSB (comparator_hold) | 0 | 0 | 0 | 0 | 0 |
-| bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 48 | 56 | 447 | 0 |
+| bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 546 | 589 | 1173 | 391 |
+| preamplifier tail current (startup) | 15 to 58 uA | 40.8 | 54.3 | 16.5 | 41.9 |
+| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.7 to 5.8 mV (2 missed) | | | |
 | analog macro power at 10 MS/s (power) | total at most 800 uW | 122 uW | | | |
 | codes checked in the controller's Icarus testbench (make check-ctrl) | 0 failed | 52,147 passed | | | |
 
-At ss_cold the comparator carries a memory of the large early decisions into the late ones, so
-the line error misses its limit there (see the design notes, under Comparator). The 20 MS/s stretch run
-(convert_fast at 320 MHz, tt) shows the same codes as ss_cold, a line error of 4.20 LSB.
+The equaliser clears the preamplifier before every decision, so the comparator no longer
+carries the large early decisions into the late ones at ss_cold. The comparator's noise at the
+converter's input misses 0.25 LSB at ss_hot and its offset misses 5 mV on two of eight seeds
+(see the design notes, under Comparator). The 20 MS/s stretch run (convert_fast) has not been
+repeated since the equaliser was added.
 
 The analog power is the macro alone (VDD 106.7 uW, VREF 14.8 uW at tt). The controller's power
 needs its routed netlist, which is not built yet, so the power row of the specification is open.
