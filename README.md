@@ -16,6 +16,7 @@ start-up (that sequence is not built yet, see below).
         refgen: vmid (VREF/2) and vcal (0.4 VREF), decoupled; VREF decap
  top_p, top_n ─► preamp ─► strongarm + NOR SR latch ─► comp ─► ctrl ─► data[9:0], valid, cal_done
                    ▲ bias (constant-gm, with start-up)
+                   └ equaliser (shorts the preamplifier outputs from the clock fall until the DAC has moved)
 ```
 
 ## Results
