@@ -29,8 +29,8 @@ are not met or not built yet are listed in `signoff/pending`.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 0.30 | 0.41 | FFLINE |
-| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 52, 358, 665, 971 | 52, 358, 664, 971 | FFCODES |
+| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 0.30 | 0.41 | 0.30 |
+| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 52, 358, 665, 971 | 52, 358, 664, 971 | 52, 358, 665, 971 |
 | codes at -100 and +100 % (convert) | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | 0, 1023 |
 | bridge-node margin to -0.1 V and VDD + 0.1 V (convert) | at least 0 V | 0.23 | 0.10 | 0.06 | 0.32 |
 | worst DAC residue at an evaluation edge (convert) | | 0.44 LSB | 0.24 LSB | 2.27 LSB | 0.66 LSB |
