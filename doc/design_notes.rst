@@ -122,13 +122,6 @@ Settling read on one top plate
    reads top_p - top_n from 50 to 90 %, and prints the error left 1.6 ns after the midpoint apart.
    At ss_hot this gives 132 ps for C2 and 175 ps for C8.
 
-LSB segment light against the MSB segment (open)
-   With no mismatch the dac_weights bench gives the LSB segment 0.951 of its nominal weight
-   against the MSB segment at tt (0.948 to 0.954 over 8 seeds), about 0.56 LSB over the segment,
-   which calibration does not measure. The bridge node's 15 fF of wiring and the junctions of its
-   reset switches load the node. The bench scales each segment by its own sum, so its weight
-   errors show mismatch only, and prints the segment's gain apart.
-
 Controller and co-simulation
 ----------------------------
 
@@ -357,3 +350,10 @@ Vector files written from a transient plot
    wrote the time scale and memory past the vectors' end. The bench keeps its results in the
    constant plot and writes them from a plot of their own. ``compose`` also read the input list
    -0.9 -0.3 as one difference, so the inputs are set element by element.
+
+LSB segment light against the MSB segment (open)
+   With no mismatch the dac_weights bench gives the LSB segment 0.951 of its nominal weight
+   against the MSB segment at tt (0.948 to 0.954 over 8 seeds), about 0.56 LSB over the segment,
+   which calibration does not measure. The bridge node's 15 fF of wiring and the junctions of its
+   reset switches load the node. The bench scales each segment by its own sum, so its weight
+   errors show mismatch only, and prints the segment's gain apart.

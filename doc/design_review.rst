@@ -134,3 +134,107 @@ Cases of the second review
        corner (row ``dac_linearity``, with the weights, the LSB segment's redundancy and the
        wiring printed). Every bench of ``signoff/ligaro.toml`` simulates the extracted core. The
        model's block simulations are not built yet, pending.
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was read again with the recorded waveforms of its CI run. Each finding below has its
+fix and the row or run that covers it. Figures are from the schematic with the extracted DAC core
+unless the row says otherwise, and the runs are named in the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At ss_cold decision 5 read a residue of -10 LSB as positive and the later steps repeated it
+       (line error 4.197 LSB). The bleed sinks pulled an overdriven diode load off, and each fall
+       of the comparator clock drew about 7 fC from each preamplifier output.
+     - serious
+     - The diode loads stay. A new leaf cell, ``equaliser``, shorts the preamplifier outputs from
+       the fall of the comparator clock until after the latest DAC launch, and the bleed share and
+       output capacitance were raised. Dummies against the latch kick were tried and made it
+       worse (design notes, Comparator).
+     - ``comparator_recovery`` (zero wrong late decisions at every corner) and ``linearity`` on
+       ``convert`` at every corner.
+   * - 11
+     - The latch's noise was referred through the preamplifier's DC gain, while the latch kick
+       halves the gain inside the window at ss_hot.
+     - serious
+     - ``comparator_noise`` refers it through the gain measured over the latch window at the final
+       common mode, and prints the noise at the converter's input through the attenuation measured
+       with ``cdac`` on the comparator.
+     - ``comparator_noise`` and ``comparator_noise_input`` (at most 0.25 LSB) at every corner.
+       The input row misses at ss_hot and stands in ``signoff/pending`` with its attempts.
+   * - 12
+     - With the real comparator on the top plates a C2 step gives 0.75 to 0.83 of its weight, so
+       the comparator noise costs more at the input than planned.
+     - serious
+     - The attenuation is measured, not assumed, in ``comparator_noise`` and ``sampler``, and the
+       noise budget is held at the converter's input.
+     - ``comparator_noise`` prints the attenuation per corner, ``sampler`` the top-plate
+       capacitance with the real comparator as load.
+   * - 13
+     - At ff_cold MNstart saw 1.70 V gate to drain and MNcasc 1.55 V, because boost_bot dipped to
+       -0.37 V at track start.
+     - serious
+     - MNbottom has its own late-falling gate signal, so boost_bot stays at ground while the
+       switch gate charges, and most of that charge comes from VDD.
+     - ``bootstrap_stress`` (largest held gate-source and gate-drain voltage at most 1.32 V at
+       every corner, peaks and drain-source printed). 1.334 V remains at ff_cold, pending.
+   * - 14
+     - The co-simulation put every controller output 200 ps after the clock at every corner.
+     - serious
+     - The co-simulated controller's delay comes from the kit's Liberty of each corner (1.08, 0.75
+       and 0.53 ns), and convert prints the DAC launch at the driver inputs and at the switch gates.
+     - ``convert`` prints ``launch_ctrl_ns`` and ``launch_dac_ns``; row ``dac_launch`` holds the
+       switch gates to 1.5 ns after the falling edge. The routed delays are pending (flow).
+   * - 15
+     - The DAC time constant was read on the hold-start edge, where every bottom plate rises
+       together.
+     - moderate
+     - A short bench steps C2 and C8 alone through their drivers and NMOS switches, with the real
+       comparator as load.
+     - ``dac_step`` and row ``dac_tau`` (at most 250 ps) at every corner.
+   * - 16
+     - The start-up row compared the tail with its own final value, so a bias stuck at a wrong
+       point passed, and the hold step lowered the tail by 15 %.
+     - moderate
+     - vbp is decoupled by a 0.85 pF MOS capacitor, and the bench carries the StrongARM and the
+       equaliser as load and applies the hold step.
+     - ``startup`` with rows ``bias_startup`` and ``bias_tail_current`` (15 to 58 uA).
+   * - 17
+     - A top-plate wire over an LSB bottom-plate line bypasses the bridge, about 0.1 LSB for every
+       0.1 fF.
+     - serious
+     - The LSB segment with its bridge and termination is a sub-array of its own, and no top-plate
+       wire passes an LSB line.
+     - ``signoff/cdac.toml``: the extraction finds no capacitance between them, and the ``dac``
+       bench prints each extracted weight and the LSB segment's redundancy.
+   * - 18
+     - The sampler bench stood in 30 fF for a comparator input of 110 to 180 fF whose gate
+       capacitance moves with the top-plate voltage.
+     - moderate
+     - The sampler bench carries the real comparator with its clock idle.
+     - ``sampler`` prints the top-plate capacitance and attenuation. Its SFDR row now misses,
+       because the pair's input capacitance changes as one device turns off during the hold, and
+       stands in ``signoff/pending`` (design notes, Sampler).
+   * - 19
+     - One driver size served switches of 0.15 to 5.76 um, and the break-before-make gap was thin
+       at ss_hot.
+     - moderate
+     - Three driver sizes scaled with the weight, and the PMOS gate's NAND senses the NMOS gate
+       itself.
+     - ``bpdrv`` with rows ``bpdrv_break_before_make`` and ``bpdrv_launch`` at every corner.
+   * - 20
+     - power.sp repeated the whole converter's set-up, and the planted bootstrap fault needed the
+       long sampler bench.
+     - minor
+     - convert, convert_fast and power share ``benches/converter.inc``, and the bootstrap fault
+       fails the gate-drive row of ``bootstrap_stress``.
+     - The fault entry in ``signoff/ligaro.toml``, and the CI run time given in the README.
