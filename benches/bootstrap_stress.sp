@@ -112,8 +112,11 @@ XCw_hold_p hold_p 0 cparasitic C=20f
 XCw_hold_n hold_n 0 cparasitic C=20f
 XCw_sample sample 0 cparasitic C=15f
 
-* The operating point needs more Newton iterations than the default before gmin stepping takes over.
+* The operating point needs more Newton iterations than the default before gmin stepping takes
+* over, and the top plates and bridge nodes, which float on the extracted array's capacitors, a
+* starting point for it alone.
 .option itl1=1000
+.ic v(top_p)=0 v(top_n)=0 v(xdac.bridge_p)=0.5 v(xdac.bridge_n)=0.5
 
 * The 10 ps print step is the grid on which the held voltages are read, the step ceiling is 100 ps.
 .tran 10p {tstop} 0 100p

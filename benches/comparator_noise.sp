@@ -96,7 +96,9 @@ Vcala vcal_src 0 {0.4*vref}
 Rcala vcal_src vcal 1k
 Vrsta rst_src 0 pwl(0 {vdd} 1.0n {vdd} 1.1n 0)
 Rrsta rst_src top_rst 200
-Vcalr calr 0 0
+* The extracted array couples the reset gates to its plates, so they are held through 100 ohm
+Vcalr calr_src 0 0
+Rcalr calr_src calr 100
 Von gon 0 0
 * C2 gate drives: the P side goes from ground to VREF, the N side from VREF to ground,
 * with 0.1 ns between the two switches of a side

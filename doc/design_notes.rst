@@ -37,6 +37,14 @@ Top plates not reset at the sampling instant at ss_hot
    sampler's SFDR did not show it. The switch is now 0.6 um wide, which resets in under 1 ns and
    still leaks only about 0.01 LSB over the hold at 125 C. The same run then gave 0 and 1023.
 
+Hold droop read in convert is an upper bound only
+   convert reads the top-plate drift from half a nanosecond after the last falling edge of the
+   comparator clock to the next track, and scales it to the hold. With the equaliser releasing the
+   preamplifier outputs in that window the reading is 0.8 LSB at tt and 2.4 LSB at ss_hot, which is
+   the comparator's input charge moving, not leakage, so the figure bounds the leakage droop from
+   above and carries no row. The codes at the fast, hot, low-supply crossing are the check that
+   counts (Crossings).
+
 Sampler
 -------
 
@@ -124,6 +132,17 @@ Settling read on one top plate
 
 Controller and co-simulation
 ----------------------------
+
+DAC launch later than its budget at ss_hot (open)
+   With the co-simulated controller's delay taken from the kit's Liberty of each corner in place
+   of a flat 200 ps, the driver inputs move 1.41 ns after the controller's falling clock edge at
+   ss_hot and ss_cold, and the switch gates 1.78 ns after it, against 1.5 ns in the budget
+   (convert, extracted core). The slow Liberty alone gives 1.08 ns for the clock tree, the clock
+   inversion of the falling-edge registers and clock to Q, before the input and output cells. The
+   converter still meets its linearity there, at 1.8 LSB, because the early steps have redundancy,
+   but the late settled fractions fall to 0.85. The fix is the fallback of the plan's review: the
+   comparator's latched decision drives the drivers through a step select registered a cycle
+   ahead, so the DAC moves with the decision and not a clock tree later.
 
 Wide output vector stuck at 0
    A 37-bit output vector of the co-simulation wrapper left every output at 0 with no message,
