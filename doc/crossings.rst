@@ -165,3 +165,19 @@ scaled to the hold, is 1.32 LSB against 0.82 at tt. That reading includes the co
 charge moving as the equaliser releases, so it bounds the leakage droop from above, and the codes
 show no droop at all. The controller's delay takes the slow Liberty figure at 1.08 V, so the DAC
 launch reads 1.542 ns, above the 1.5 ns of ``dac_launch`` (listed in ``signoff/pending``).
+
+Whole circuit starting up at ss_cold
+------------------------------------
+
+Command: ``signoff sim crossings/crossings.toml startup_whole --corner ss_cold --out
+build/crossings/startup_whole`` (``benches/startup_whole.sp``). VDD, VREF and the inputs ramp up
+in 1 us, the clock runs from the start with its level following the supply, rst_n is released at
+90 % of VDD (0.9 us) and calibration is not skipped, so the controller waits 336 cycles before the
+first frame. The input is +30 % of full scale.
+
+The first sampling instant came 2139 ns after the release, but the comparator bias (vbp within
+5 mV of its final 0.607 V) settled only 2546 ns after it, 407 ns too late. The first code was 542,
+and the three after it were 663, the right code. The wait of 336 cycles is therefore not enough at
+ss_cold when the supply ramps slowly, which is the case of the plan's review finding 6. A longer
+wait, or a wait released by the bias itself, is needed before the calibration is built. It is
+listed in ``signoff/pending`` (``startup_crossing``). The run took about 40 minutes.
