@@ -64,7 +64,9 @@ Findings of the first review
      - serious
      - The controller waits 336 cycles (2.1 us) after reset before it measures anything.
      - ``startup`` shows the bias settling at every corner. The logic bench case with a
-       comparator dead for 2 us is not built yet (pending).
+       comparator dead for 2 us is not built yet (pending). The whole-circuit start-up at ss_cold with
+       rst_n released at 90 % of VDD (Crossings) found the bias settling 407 ns after the first
+       sampling instant, so the wait is too short there (pending).
    * - 7
      - On slow Liberty the DAC moves about 1.6 ns after the falling edge and has 1.5 ns left to
        settle.
@@ -72,8 +74,10 @@ Findings of the first review
      - DAC launch at most 1.5 ns after the falling edge, DAC and preamplifier tau at most 0.25 ns
        at ss_hot.
      - ``convert`` prints the settled fraction of the top plates at each evaluation edge for
-       every capacitor, at every corner (0.99 or better, worst residue 0.24 LSB at ss_hot). The
-       routed controller's delays are not applied yet (second review, case 3).
+       every capacitor and the DAC launch at every corner (row ``dac_launch``, findings of the
+       review of the first cut, 14). With the Liberty estimate of the controller the launch misses
+       1.5 ns at ss_hot and ss_cold (pending), and the fallback is not built yet. The routed
+       controller's delays are not applied yet (second review, case 3).
    * - 8
      - A NAND SR latch behind a PMOS-input StrongARM loses the decision 0.3 ns after clk falls.
      - moderate
@@ -84,9 +88,10 @@ Findings of the first review
      - moderate
      - Bottom-plate sampling leaves no input-connected device on a top plate, and the top-plate
        switches are short and narrow.
-     - ``sampler`` prints the top-plate droop over a 12-cycle hold at every corner (0.001 to
-       0.004 LSB, ss_hot included). The run at the fast, 125 C, 1.08 V crossing is not made yet
-       (pending).
+     - ``sampler`` prints the top-plate drift over a 12-cycle hold at every corner. With the real
+       comparator on the top plates it reads 0.65 to 5.2 LSB, which is the comparator's input
+       charge moving rather than leakage (it read 0.001 to 0.004 LSB with a linear stand-in). At
+       the fast, 125 C, 1.08 V crossing convert gives the same codes as at tt (Crossings).
 
 Cases of the second review
 --------------------------

@@ -21,42 +21,61 @@ start-up (that sequence is not built yet, see below).
 
 ## Results
 
-Every figure below comes from the schematic (made before the DAC core was drawn), simulated by
-`signoff run signoff/ligaro.toml` at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C),
-ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with nominal capacitors and no mismatch.
-The bench that made each figure is named in the first column. Rows of the specification that
-are not met or not built yet are listed in `signoff/pending`.
+Every figure below is from a transistor simulation of the schematic leaf cells with the DAC core
+(`cdac`) drawn and extracted, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), nominal capacitors and no mismatch unless a row says
+otherwise. They come from `signoff sim signoff/ligaro.toml BENCH` runs of each bench at its
+corners on the design as committed, and `signoff run` in CI runs the same benches. The co-simulated
+controller's delay is estimated from the kit's Liberty of each corner until the routed delays
+exist. Rows that are not met or not built yet are listed in `signoff/pending`.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 0.30 | 0.41 | 0.30 |
-| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 52, 358, 665, 971 | 52, 358, 664, 971 | 52, 358, 665, 971 |
+| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 1.80 | 1.80 | 0.30 |
+| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 51, 360, 663, 972 | 51, 360, 663, 972 | 52, 358, 665, 971 |
 | codes at -100 and +100 % (convert) | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | 0, 1023 |
-| bridge-node margin to -0.1 V and VDD + 0.1 V (convert) | at least 0 V | 0.23 | 0.10 | 0.06 | 0.32 |
-| worst DAC residue at an evaluation edge (convert) | | 0.44 LSB | 0.24 LSB | 2.27 LSB | 0.66 LSB |
-| sampler SFDR, 4.9 MHz, 2.0 Vppd (sampler) | at least 66 dB | 107.8 | 107.8 | 89.2 | 108.5 |
-| top-plate capacitance (sampler) | | 559 fF | 613 fF | 613 fF | 505 fF |
+| bridge-node margin to -0.1 V and VDD + 0.1 V (convert) | at least 0 V | 0.23 | 0.11 | 0.11 | 0.34 |
+| DAC switch gates after the falling clock edge (convert) | at most 1.5 ns | 1.21 | 1.78 (missed) | 1.77 (missed) | 0.86 |
+| driver inputs after the falling clock edge (convert) | | 0.98 ns | 1.42 ns | 1.40 ns | 0.70 ns |
+| worst DAC residue at an evaluation edge (convert) | | 1.4 LSB | 7.5 LSB | 9.2 LSB | 0.8 LSB |
+| sampler SFDR, 4.9 MHz, 2.0 Vppd, comparator on the top plates (sampler) | at least 66 dB | 42.5 (missed) | 43.0 (missed) | 51.9 (missed) | 40.8 (missed) |
+| top-plate capacitance (sampler) | | 545 fF | 594 fF | 594 fF | 497 fF |
+| largest held gate voltage of a sampler device (bootstrap_stress) | at most 1.32 V | 1.21 | | | 1.334 (missed) |
+| lowest boosted gate drive over the input range (bootstrap_stress) | at least 0.75 V | 0.96 | 0.88 | 0.88 | 1.03 |
+| DAC time constant, C2 and C8 (dac_step) | at most 250 ps | 93, 56 | 215, 259 (missed) | 183, 236 | 56, 24 |
+| smallest break-before-make gap (bpdrv) | at least 30 ps | 81 | 131 | 139 | 54 |
+| slowest driver launch (bpdrv) | at most 500 ps | 280 | 446 | 451 | 183 |
 | comparator input noise, estimated from .noise (comparator_noise) | at most 586 uV rms | 300 | 390 | 273 | 258 |
-| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.206 | 0.262 (missed) | 0.178 | 0.184 |
-| DAC attenuation with the comparator, C2 step (comparator_noise) | | 0.748 | 0.763 | 0.785 | 0.719 |
+| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.204 | 0.259 (missed) | 0.177 | 0.182 |
 | wrong late decisions after large residues (comparator_recovery) | 0 | 0 | 0 | 0 | 0 |
-| comparator decision time at half an LSB (comparator_hold) | | 0.81 ns | 1.29 ns | 1.60 ns | 0.51 ns |
-| latch, equaliser, preamplifier and bias power (comparator_hold) | | 33.1, 14.7, 55.5 uW | 25.8, 11.2, 66.8 uW | 23.7, 10.6, 21.0 uW | 42.5, 20.2, 62.6 uW |
 | comparator hold errors at half an LSB (comparator_hold) | 0 | 0 | 0 | 0 | 0 |
+| comparator decision time at half an LSB (comparator_hold) | | 0.81 ns | 1.29 ns | 1.60 ns | 0.51 ns |
+| latch, equaliser, preamplifier and bias power (comparator_hold) | | 33, 15, 55 uW | 26, 11, 67 uW | 24, 11, 21 uW | 42, 20, 63 uW |
 | bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 546 | 589 | 1173 | 391 |
 | preamplifier tail current (startup) | 15 to 58 uA | 40.8 | 54.3 | 16.5 | 41.9 |
-| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.7 to 5.8 mV (2 missed) | | | |
-| analog macro power at 10 MS/s (power) | total at most 800 uW | 122 uW | | | |
+| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.73 to 5.83 mV (2 missed) | | | |
+| LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
+| largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
+| analog macro power at 10 MS/s (power) | total at most 800 uW | 150.5 uW (VDD 128.2, VREF 22.3) | | | |
 | codes checked in the controller's Icarus testbench (make check-ctrl) | 0 failed | 52,147 passed | | | |
 
-The equaliser clears the preamplifier before every decision, so the comparator no longer
-carries the large early decisions into the late ones at ss_cold. The comparator's noise at the
-converter's input misses 0.25 LSB at ss_hot and its offset misses 5 mV on two of eight seeds
-(see the design notes, under Comparator). The 20 MS/s stretch run (convert_fast at 320 MHz, tt)
-gives 52, 358, 665, 971, a line error of 0.30 LSB.
+The equaliser clears the preamplifier before every decision, so the comparator no longer carries
+the large early decisions into the late ones, and the converter meets its line error at every
+corner. At the slow corners the DAC moves 1.78 ns after the falling clock edge with the Liberty
+estimate of the controller, later than its 1.5 ns budget, and the slower preamplifier leaves the
+late steps less settled, so the codes there move by up to two LSB within the redundancy. The
+20 MS/s stretch run (convert_fast at 320 MHz, tt) gave 52, 358, 665, 971 and 0.30 LSB on the
+schematic array before the core was drawn, and was not run again.
 
-The analog power is the macro alone (VDD 106.7 uW, VREF 14.8 uW at tt). The controller's power
-needs its routed netlist, which is not built yet, so the power row of the specification is open.
+The sampler's SFDR row reads the held top-plate difference, and with the real comparator on the
+top plates the preamplifier pair's input capacitance changes as one of its devices turns off, so
+the held samples carry a third harmonic. The converted codes do not follow it to first order,
+because each conversion ends with the top plates near the 0 V at which they were sampled, but the
+row misses, and the remedy lies in the comparator's input (design notes, Sampler).
+
+The crossings of the specification's ranges are in `doc/crossings.rst`. The analog power is the
+macro alone. The controller's power needs its routed netlist, which is not built yet, so the
+power row of the specification is open.
 
 ## Drawn DAC core
 
@@ -118,7 +137,7 @@ A frame is 16 cycles of 6.25 ns. The converter tracks from the rising edge of cy
 falling edge of cycle 3. During track the top plates are held at ground, the bridge nodes at vmid,
 and the bottom plates follow the inputs through the bootstrapped fingers. When `sample` falls the
 top-plate switch opens first, then the fingers, then every bottom plate goes to VREF, so the top
-plates sit at (VREF - Vin) times the array's attenuation (0.89 here). The twelve decisions fall in
+plates sit at (VREF - Vin) times the array's attenuation (0.72 to 0.79 over the corners with the comparator on the top plates, from comparator_noise). The twelve decisions fall in
 cycles 4 to 15. After decision k the capacitor C(k+1) on the side whose top plate is higher goes
 from VREF to ground. The weights of C2 to C12 are 240, 120, 70, 40, 20, 10, 5, 3, 2, 1 and 1/2 LSB,
 so the decisions carry up to 32 LSB of redundancy in the first steps, and the code is
@@ -157,10 +176,11 @@ Two commands, from the project root on a machine with the tools below:
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells, draws the DAC core, builds the controller's co-simulation, and converts the four DC inputs at tt, printing each code and the line error |
-| `make test` | runs the tcltest suites and the controller's Icarus testbench, then `signoff run signoff/ligaro.toml` |
+| `make test` | runs the tcltest suites and the controller's Icarus testbench, then `signoff run` on signoff/cdac.toml and signoff/ligaro.toml |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see doc/crossings.rst) |
 
 `make sim BENCH=sampler CORNER=ss_hot` runs one bench at one corner while working.
-`signoff run signoff/cdac.toml` signs off the drawn DAC core, and `make layout-image` renders
+`make layout-image` renders
 `doc/cdac_layout.png` again from the GDS.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches at
