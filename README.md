@@ -64,8 +64,8 @@ the large early decisions into the late ones, and the converter meets its line e
 corner. At the slow corners the DAC moves 1.78 ns after the falling clock edge with the Liberty
 estimate of the controller, later than its 1.5 ns budget, and the slower preamplifier leaves the
 late steps less settled, so the codes there move by up to two LSB within the redundancy. The
-20 MS/s stretch run (convert_fast at 320 MHz, tt) gave 52, 358, 665, 971 and 0.30 LSB on the
-schematic array before the core was drawn, and was not run again.
+20 MS/s stretch row (convert_fast at 320 MHz, tt) misses on the merged design with the extracted
+core, at 4.202 LSB in the CI run of commit 4f30fec; it gates nothing.
 
 The sampler's SFDR row reads the held top-plate difference, and with the real comparator on the
 top plates the preamplifier pair's input capacitance changes as one of its devices turns off, so
