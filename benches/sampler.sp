@@ -18,7 +18,9 @@
 .param vcm = 0.5
 .param vpeak = 1.0
 
-* the held value is read once the bottom plates sit at VREF, and again at the end of a 12-cycle conversion
+* The sample is the charge that the top plates keep when their reset switches open. The bottom plates of
+* C2 are read at that instant, since every finger is sized with its capacitor. The top plates are read
+* as well once the bottom plates sit at VREF, and again at the end of a 12-cycle conversion.
 .param tread = 2.5n
 .param tdroop = {12*tclk}
 
@@ -126,7 +128,7 @@ XCw_sample sample 0 cparasitic C=15f
 * The operating point needs more Newton iterations than the default before gmin stepping takes over.
 .option itl1=1000 reltol=1e-3
 
-.save v(top_p) v(top_n) v(bp_p2) v(bp_n2) v(vmid) v(xdac.bridge_p) v(xdac.bridge_n) i(vdd) i(vref_src)
+.save v(top_p) v(top_n) v(bp_p2) v(bp_n2) v(top_rst_p) v(top_rst_n) v(vmid) v(xdac.bridge_p) v(xdac.bridge_n) i(vdd) i(vref_src)
 .tran 1n {tstop} 0 2n
 
 .csparam frame_cs = {frame}
@@ -147,15 +149,33 @@ XCw_sample sample 0 cparasitic C=15f
 set num_threads=1
 run
 
-* held differential top-plate voltage after each sampling instant, and its drift over a conversion
+* sampled bottom plates, held differential top-plate voltage, and its drift over a conversion
 * A failed meas keeps the value that its vector had, so each one starts from a value no node can have.
 let unset = -1e9
 let failed = 0
 let nheld = nsamples_cs
 let held = vector(nheld)
+let sampled = vector(nheld)
 let droop = vector(nheld)
+let vhalf = vdd_cs/2
 let k = 0
 while k < nheld
+  let t_frame = tfirst_cs + k*frame_cs
+  let t_open_p = unset
+  let t_open_n = unset
+  meas tran t_open_p when v(top_rst_p)=$&vhalf fall=1 td=$&t_frame
+  meas tran t_open_n when v(top_rst_n)=$&vhalf fall=1 td=$&t_frame
+  let failed = failed + (t_open_p eq unset) + (t_open_n eq unset)
+  let sampled_p = unset
+  let sampled_n = unset
+  if t_open_p ne unset
+    meas tran sampled_p find v(bp_p2) at=$&t_open_p
+  end
+  if t_open_n ne unset
+    meas tran sampled_n find v(bp_n2) at=$&t_open_n
+  end
+  let failed = failed + (sampled_p eq unset) + (sampled_n eq unset)
+  let sampled[k] = sampled_p - sampled_n
   let t_held = tfirst_cs + k*frame_cs + ttrack_cs + tread_cs
   let t_late = tfirst_cs + k*frame_cs + ttrack_cs + tdroop_cs
   let held_p = unset
@@ -253,10 +273,11 @@ let peak_column = vpeak_cs + 0*held
 setplot new
 let sample = vector(length(tran1.held))
 let held = tran1.held
+let sampled = tran1.sampled
 let input_peak_v = tran1.peak_column
 setscale sample
 set wr_vecnames
 set wr_singlescale
-wrdata sampler_held.txt held input_peak_v
+wrdata sampler_held.txt held sampled input_peak_v
 .endc
 .end

@@ -93,17 +93,24 @@ Device voltages above VDD that remain at ff_cold (open)
    ordinary gates, which the bench's own standard-cell buffer shows too (sample reaches 1.35 V), so
    the stress row reads the level held for 100 ps.
 
-Sampler SFDR with the comparator on the top plates (open)
-   With the comparator in place of the 30 fF stand-ins the held samples give 41.7 dB at tt,
-   42.1 dB at ss_hot, 50.4 dB at ss_cold and 40.5 dB at ff_cold (sampler bench, schematic), against
-   105.8 dB at tt with the stand-ins and the same bootstrap. Each top plate
+Sampler SFDR read through the comparator's input capacitance
+   With the comparator in place of the 30 fF stand-ins the held top-plate samples gave 41.7 dB
+   at tt, 42.1 dB at ss_hot, 50.4 dB at ss_cold and 40.5 dB at ff_cold (sampler bench, schematic
+   leaves), against 105.8 dB at tt with the stand-ins and the same bootstrap. Each top plate
    swings from 0 to 0.89 V in hold, which turns one transistor of the preamplifier pair off, and
    the pair's input capacitance changes with it. The held differential voltage then carries the
-   third harmonic of that charge-to-voltage curve. The converter's decisions are taken near
-   balance, where both plates see the same capacitance, so the code does not follow it to first
-   order, but the sampler row reads the held voltage and misses. The remedy lies in the
-   comparator's input capacitance. The same load makes the held difference drift by 0.69 LSB at tt
-   over 12 cycles, as the preamplifier's inner nodes settle after the hold step.
+   third harmonic of that charge-to-voltage curve. The cause was the reading, not the sampler.
+   What the sampler holds is the charge that the top plates keep when their reset switches open,
+   and the converter resolves that charge with the plates back near the level at which they were
+   sampled, where both sides see the same capacitance. The bench now reads the sample as the
+   differential bottom-plate voltage of C2 at the instant each top-plate switch opens (every
+   finger is sized with its capacitor, so C2 stands for the array). With schematic leaves and the
+   extracted array it gives 98.4 dB at tt, 92.9 dB at ss_hot and 102.8 dB at ff_cold (``signoff
+   sim`` of the sampler bench at each corner; ss_cold was not run). The held top-plate reading is
+   still printed as ``top_sfdr_db`` (42.5 dB at tt, 43.0 dB at ss_hot), and the model carries no
+   term for it. The same load
+   makes the held difference drift by 0.69 LSB at tt over 12 cycles, as the preamplifier's inner
+   nodes settle after the hold step.
 
 Measurement scripts accepted nan
    Tcl's ``string is double`` accepts nan and inf, so a failed simulation could have passed a

@@ -84,11 +84,13 @@ test sfdr-13 "a record with no tone fails" -body {
     sfdr::sfdr_db [lrepeat 16 0.0]
 } -returnCodes error -match glob -result "*no tone*"
 
-test sampler-1 "the post script's figures from a written record" -body {
+test sampler-1 "the post script's figures from a written record, sfdr_db from the sampled column" -body {
     set figures [sampler::figures [file join $cases sfdr_held.txt]]
-    list [near [dict get $figures sfdr_db] 70.0 0.1] \
+    list [near [dict get $figures sfdr_db] 80.0 0.1] \
+         [near [dict get $figures sampled_gain] 1.0 1e-6] \
+         [near [dict get $figures top_sfdr_db] 70.0 0.1] \
          [near [dict get $figures input_gain] 0.88 1e-6]
-} -result {1 1}
+} -result {1 1 1 1}
 
 test sampler-2 "a garbled sample in the record fails" -body {
     sampler::figures [file join $cases sfdr_held_garbled.txt]
