@@ -226,9 +226,9 @@ unless the row says otherwise, and the runs are named in the README's results.
        capacitance moves with the top-plate voltage.
      - moderate
      - The sampler bench carries the real comparator with its clock idle.
-     - ``sampler`` prints the top-plate capacitance and attenuation. Its SFDR row now misses,
-       because the pair's input capacitance changes as one device turns off during the hold, and
-       stands in ``signoff/pending`` (design notes, Sampler).
+     - ``sampler`` prints the top-plate capacitance and attenuation. Its SFDR row reads the
+       charge held when the top-plate switches open, and prints the held top-plate reading,
+       which carries the comparator's changing input capacitance, apart (design notes, Sampler).
    * - 19
      - One driver size served switches of 0.15 to 5.76 um, and the break-before-make gap was thin
        at ss_hot.
