@@ -62,20 +62,37 @@ build/cosim/ligaro_ctrl.vvp: $(RTL)
 	@mkdir -p build/cosim
 	$(call IVERILOG,-s ligaro_ctrl_cosim $(RTL) $(KIT_CELLS_V))
 
-build/cosim/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/ligaro_ctrl.sv
+# The logic bench runs the controller around the analog macro model
+AFE_MODEL ?= model/ligaro_afe.sv
+CTRL_TB_CASE := +afe=tests/cases/ctrl_dead_comparator.txt
+
+build/cosim/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/ligaro_ctrl.sv $(AFE_MODEL)
 	@mkdir -p build/cosim
-	$(call IVERILOG,-s ctrl_tb tests/ctrl_tb.sv rtl/ligaro_ctrl.sv $(KIT_CELLS_V))
+	$(call IVERILOG,-s ctrl_tb tests/ctrl_tb.sv rtl/ligaro_ctrl.sv $(AFE_MODEL) $(KIT_CELLS_V))
 
 check-ctrl: build/cosim/ctrl_tb.vvp
-	vvp -n $<
+	vvp -n $< $(CTRL_TB_CASE)
+
+# Calibration over more mismatch draws than the logic bench takes, outside CI: make cal-study DRAWS=100
+DRAWS ?= 100
+
+.PHONY: cal-study
+
+cal-study: build/cosim/ctrl_tb.vvp
+	@rm -rf build/cal_study && mkdir -p build/cal_study
+	tclsh tests/cases/ctrl_draws.tcl build/cal_study $(DRAWS) 1001
+	vvp -n $< $(CTRL_TB_CASE) +draw_folder=build/cal_study +draw_count=$(DRAWS) | tee build/cal_study/run.log
 
 # Generic synthesis for the flip-flop count. The kit's Liberty is read only to declare sg13g2_lgcp_1.
 synth-ctrl: rtl/ligaro_ctrl.sv
 	@mkdir -p build/yosys
 	TMPDIR=/tmp yosys -q -l build/yosys/ligaro_ctrl.log -p "read_liberty -lib \
 		$(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
-		read_slang rtl/ligaro_ctrl.sv; synth -top ligaro_ctrl; tee -o build/yosys/ligaro_ctrl.stat stat"
+		read_slang rtl/ligaro_ctrl.sv; synth -top ligaro_ctrl; tee -o build/yosys/ligaro_ctrl.stat stat; \
+		select -set every w:clk %co1:+[C] t:\$$_*DFF* %i; tee -o build/yosys/every_cycle.txt select -count @every"
 	@grep -E 'DFF|lgcp' build/yosys/ligaro_ctrl.stat
+	@every=$$(grep -o '^[0-9]*' build/yosys/every_cycle.txt); echo "flip-flops clocked every cycle: $$every"; \
+		test -n "$$every" && test "$$every" -le 40
 # end of controller
 
 convert: netlists cosim

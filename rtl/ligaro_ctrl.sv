@@ -1,11 +1,12 @@
 // Ligaro SAR controller
 //
-// Each frame of 16 clock cycles tracks from the rising edge of cycle 0 to the falling edge of
-// cycle 3, then takes one comparator decision on each falling edge of cycles 4 to 15 and, after
-// each of the first eleven, switches the next capacitor of the higher side to ground. The twelve
-// decisions are weighted with the capacitor weights (W2..W7 in registers for the start-up
-// calibration) and the code appears one frame later with a one-cycle valid pulse. After reset we
-// wait for the comparator bias, calibrate unless cal_skip is high, and then convert without end.
+// After reset we wait 448 cycles for the comparator bias, then measure C7 down to C2 by resetting
+// the top plates, flipping one capacitor against the smaller ones and converting the residue with
+// the LSB segment, alternately on the P and the mirrored N side so that the comparator offset
+// cancels. The measured weights are scaled so that all eleven add up to 511.5 LSB and cal_done
+// rises (with cal_skip high we keep the nominal weights and start converting at once). Each frame
+// of 16 cycles then tracks until the falling edge of cycle 3 and takes twelve decisions on the
+// falling edges of cycles 4 to 15, and the code appears a frame later with a one-cycle valid pulse.
 
 module ligaro_ctrl (
     input  logic        clk,
@@ -22,18 +23,27 @@ module ligaro_ctrl (
     output logic        cal_done
 );
 
-    localparam int BIAS_START_CYCLES = 336;
+    localparam int BIAS_START_CYCLES = 448;
 
     // Weights in 1/16 LSB, W2..W7 = 240, 120, 70, 40, 20, 10 and W8..W12 = 5, 3, 2, 1, 0.5.
     // They are flat vectors with the first weight in the low bits, because Icarus has no array parameters.
     localparam logic [77:0] NOMINAL_MSB_WEIGHTS = {13'd160, 13'd320, 13'd640, 13'd1120, 13'd1920, 13'd3840};
-    localparam logic [64:0] LSB_WEIGHTS = {13'd8, 13'd16, 13'd32, 13'd48, 13'd80};
+    localparam logic [34:0] NOMINAL_LSB_WEIGHTS = {7'd8, 7'd16, 7'd32, 7'd48, 7'd80};
     localparam int          LAST_DECISION_WEIGHT = 4;
     localparam int          MID_SCALE = 512 * 16;
+    localparam int          WEIGHT_SUM = 8184;
 
-    typedef enum logic [1:0] {
+    // Calibration shots: 10 cycles each, two final decisions of 1/8 LSB
+    localparam int          SHOT_LAST_STEP = 9;
+    localparam int          FINAL_DECISION_WEIGHT = 2;
+    localparam int          FINISH = 6;
+    localparam int          DIVIDE_STEPS = 16;
+    localparam int          SCALE_LAST_STEP = DIVIDE_STEPS + 11;
+
+    typedef enum logic [2:0] {
         WAIT_BIAS,
-        CALIBRATE,
+        MEASURE,
+        SCALE,
         FIRST_FRAME,
         CONVERT
     } state_t;
@@ -54,9 +64,24 @@ module ligaro_ctrl (
     // Sequencer
     state_t     state, state_next;
     logic [8:0] wait_count;
-    logic       converting, advance;
+    logic       converting, advance, measuring, calibrating_next;
     logic [3:0] cycle, cycle_next;
     logic       sequencer_enable, sequencer_clk;
+
+    // Calibration position: target 0..5 is C7..C2, and 6 closes the last measurement
+    logic [3:0] step;
+    logic [3:0] shot;
+    logic       side;
+    logic [2:0] target;
+    logic [4:0] scale_step;
+    logic       shot_end, target_end, first_shot;
+    logic [3:0] last_shot;
+
+    assign measuring  = state == MEASURE;
+    assign last_shot  = target == 3'd0 || target == 3'd5 ? 4'd15 : 4'd7;
+    assign shot_end   = step == 4'(SHOT_LAST_STEP);
+    assign target_end = shot_end && side && shot == last_shot;
+    assign first_shot = shot == 4'd0 && !side;
 
     always_comb begin
         state_next = state;
@@ -65,9 +90,13 @@ module ligaro_ctrl (
                 if (cal_skip)
                     state_next = FIRST_FRAME;
                 else if (wait_count == 9'(BIAS_START_CYCLES - 1))
-                    state_next = CALIBRATE;
-            CALIBRATE:
-                state_next = FIRST_FRAME;
+                    state_next = MEASURE;
+            MEASURE:
+                if (target == 3'(FINISH) && step == 4'd1)
+                    state_next = SCALE;
+            SCALE:
+                if (scale_step == 5'(SCALE_LAST_STEP))
+                    state_next = FIRST_FRAME;
             FIRST_FRAME:
                 if (cycle == 4'd14)
                     state_next = CONVERT;
@@ -78,9 +107,10 @@ module ligaro_ctrl (
 
     assign converting = state == FIRST_FRAME || state == CONVERT;
     assign advance = state_next == FIRST_FRAME || state_next == CONVERT;
+    assign calibrating_next = state_next == MEASURE || state_next == SCALE;
     assign cycle_next = advance ? cycle + 4'd1 : cycle;
 
-    // The sequencer stops clocking once it reaches CONVERT
+    // The sequencer and the calibration stop clocking once we reach CONVERT
     assign sequencer_enable = state != CONVERT;
 
     sg13g2_lgcp_1 sequencer_gate (
@@ -93,26 +123,41 @@ module ligaro_ctrl (
         if (!reset_n) begin
             state      <= WAIT_BIAS;
             wait_count <= '0;
+            step       <= '0;
+            shot       <= '0;
+            side       <= 1'b0;
+            target     <= '0;
+            scale_step <= '0;
+            cal_done   <= 1'b0;
         end else begin
             state <= state_next;
             if (state == WAIT_BIAS)
                 wait_count <= wait_count + 9'd1;
+
+            if (measuring) begin
+                step <= shot_end ? 4'd0 : step + 4'd1;
+                if (shot_end) begin
+                    side <= !side;
+                    if (side)
+                        shot <= shot == last_shot ? 4'd0 : shot + 4'd1;
+                    if (target_end)
+                        target <= target + 3'd1;
+                end
+            end
+
+            if (state == SCALE)
+                scale_step <= scale_step + 5'd1;
+            if (state == SCALE && state_next == FIRST_FRAME)
+                cal_done <= 1'b1;
         end
     end
 
-    // The calibration sequence is not built yet, so the weights keep their nominal values and cal_done stays low.
-    logic        weight_write;
-    logic [2:0]  weight_select;
-    logic [12:0] weight_value;
-
-    assign weight_write  = 1'b0;
-    assign weight_select = 3'd0;
-    assign weight_value  = 13'd0;
-    assign cal_reset     = 1'b0;
-    assign cal_done      = 1'b0;
-
-    // MSB weight registers
+    // Weight registers
     logic [12:0] msb_weight [6];
+    logic [6:0]  lsb_weight [5];
+    logic        weight_write;
+    logic [3:0]  weight_select;
+    logic [12:0] weight_value;
     logic        weight_clk;
 
     sg13g2_lgcp_1 weight_gate (
@@ -125,12 +170,28 @@ module ligaro_ctrl (
         if (!reset_n) begin
             for (int i = 0; i < 6; i++)
                 msb_weight[i] <= NOMINAL_MSB_WEIGHTS[13 * i +: 13];
+            for (int i = 0; i < 5; i++)
+                lsb_weight[i] <= NOMINAL_LSB_WEIGHTS[7 * i +: 7];
         end else begin
             for (int i = 0; i < 6; i++)
-                if (weight_write && weight_select == 3'(i))
+                if (weight_write && weight_select == 4'(i))
                     msb_weight[i] <= weight_value;
+            for (int i = 0; i < 5; i++)
+                if (weight_write && weight_select == 4'(6 + i))
+                    lsb_weight[i] <= weight_value[6:0];
         end
     end
+
+    // Shot patterns. On the measured side C(m) starts at VREF with every smaller capacitor at
+    // ground; the flip takes C(m) to ground and the smaller ones to VREF, except that C6 and C7
+    // stay at ground for C2 and C3, and C7 for C4, so every nominal residue is 1.5 LSB.
+    logic [10:0] measured_bit, smaller_bits, kept_bits, setup_pattern, flip_pattern;
+
+    assign measured_bit = 11'd1 << (3'd5 - target);
+    assign smaller_bits = ~((measured_bit << 1) - 11'd1);
+    assign kept_bits    = target >= 3'd4 ? 11'b00000110000 : target == 3'd3 ? 11'b00000100000 : 11'd0;
+    assign setup_pattern = target == 3'(FINISH) ? 11'd0 : smaller_bits;
+    assign flip_pattern  = measured_bit | kept_bits;
 
     // Frame counter, idle at 15
     always_ff @(posedge clk or negedge reset_n) begin
@@ -140,14 +201,15 @@ module ligaro_ctrl (
             cycle <= cycle_next;
     end
 
-    // Track window: sample rises with the clock and falls on the falling edge of cycle 3
+    // Track window: sample rises with the clock and falls on the falling edge of cycle 3, or with
+    // the clock as the calibration starts, half a cycle before the first top-plate reset.
     logic track_rise, track_fall;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             track_rise <= 1'b1;
         else
-            track_rise <= !advance || cycle_next <= 4'd3;
+            track_rise <= !calibrating_next && (!advance || cycle_next <= 4'd3);
     end
 
     always_ff @(negedge clk or negedge reset_n) begin
@@ -160,28 +222,170 @@ module ligaro_ctrl (
     // The two never change on the same edge, so the AND cannot glitch
     assign sample = track_rise & track_fall;
 
-    // Decisions on the falling edges
-    logic last_decision;
+    // Decisions and DAC moves on the falling edges. In a shot, cal_reset is high on steps 0 and 1
+    // and the flip comes on step 3, a whole cycle after cal_reset falls, so the residue cannot
+    // drain into vcal. The search over C8..C12 runs on steps 4 to 8 as in a conversion.
+    logic decision;
+    logic shot_running;
+
+    assign shot_running = measuring && target != 3'(FINISH);
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            comp_en       <= 1'b0;
-            dac_p         <= '0;
-            dac_n         <= '0;
-            last_decision <= 1'b0;
+            comp_en   <= 1'b0;
+            cal_reset <= 1'b0;
+            dac_p     <= '0;
+            dac_n     <= '0;
+            decision  <= 1'b0;
         end else begin
-            comp_en <= converting && cycle >= 4'd3 && cycle <= 4'd14;
+            comp_en <= converting ? cycle >= 4'd3 && cycle <= 4'd14
+                                  : shot_running && step >= 4'd3;
+            cal_reset <= shot_running && step <= 4'd1;
+            decision <= comp;
 
-            if (cycle == 4'd0) begin
-                dac_p <= '0;
-                dac_n <= '0;
-            end else if (converting && cycle >= 4'd4 && cycle <= 4'd14) begin
-                dac_p[cycle - 4'd4] <= comp;
-                dac_n[cycle - 4'd4] <= !comp;
+            if (converting) begin
+                if (cycle == 4'd0) begin
+                    dac_p <= '0;
+                    dac_n <= '0;
+                end else if (cycle >= 4'd4 && cycle <= 4'd14) begin
+                    dac_p[cycle - 4'd4] <= comp;
+                    dac_n[cycle - 4'd4] <= !comp;
+                end
+            end else if (measuring) begin
+                if (step == 4'd0) begin
+                    dac_p <= side ? 11'd0 : setup_pattern;
+                    dac_n <= side ? setup_pattern : 11'd0;
+                end else if (step == 4'd3) begin
+                    dac_p <= side ? 11'd0 : flip_pattern;
+                    dac_n <= side ? flip_pattern : 11'd0;
+                end else if (step >= 4'd4 && step <= 4'd8) begin
+                    dac_p[step + 4'd2] <= comp;
+                    dac_n[step + 4'd2] <= !comp;
+                end
             end
+        end
+    end
 
-            if (converting && cycle == 4'd15)
-                last_decision <= comp;
+    // Residue of each shot in 1/16 LSB and in the residue's sign: the LSB search, added once the
+    // search is done, and the two final decisions, each a step after it is taken. The second
+    // final decision arrives in step 0 of the next shot, whose side is the other one.
+    logic signed [14:0] residue_sum, search_sum, residue_mean, decision_step;
+    logic               decision_high;
+
+    always_comb begin
+        search_sum = '0;
+        for (int i = 0; i < 5; i++)
+            search_sum += dac_p[6 + i] ? 15'(lsb_weight[i]) : -15'(lsb_weight[i]);
+    end
+
+    assign decision_high = step == 4'd0 ? decision ^ !side : decision ^ side;
+    assign decision_step = decision_high ? 15'sd2 : -15'sd2;
+
+    always_ff @(posedge sequencer_clk or negedge reset_n) begin
+        if (!reset_n)
+            residue_sum <= '0;
+        else if (measuring) begin
+            if (step == 4'd0 && !(target == 3'd0 && first_shot))
+                residue_sum <= residue_sum + decision_step;
+            else if (step == 4'd1 && first_shot)
+                residue_sum <= '0;
+            else if (step == 4'd8)
+                residue_sum <= residue_sum + (side ? -search_sum : search_sum);
+            else if (step == 4'(SHOT_LAST_STEP))
+                residue_sum <= residue_sum + decision_step;
+        end
+    end
+
+    // Mean over both sides, rounded: 32 shots for C7 and C2, 16 for the others
+    logic [2:0] finished;
+
+    assign finished = target - 3'd1;
+    assign residue_mean = finished == 3'd0 || finished == 3'd5 ? (residue_sum + 15'sd16) >>> 5
+                                                               : (residue_sum + 15'sd8) >>> 4;
+
+    // W(m) = the calibrated weights below it, less the pre-subtracted ones, less the mean residue
+    logic [14:0] lsb_sum, below_sum;
+    logic signed [15:0] measured_weight;
+
+    always_comb begin
+        lsb_sum = '0;
+        for (int i = 0; i < 5; i++)
+            lsb_sum += 15'(lsb_weight[i]);
+        case (finished)
+            3'd0: below_sum = lsb_sum;
+            3'd1: below_sum = lsb_sum + msb_weight[5];
+            3'd2: below_sum = lsb_sum + msb_weight[5] + msb_weight[4];
+            3'd3: below_sum = lsb_sum + msb_weight[4] + msb_weight[3];
+            3'd4: below_sum = lsb_sum + msb_weight[3] + msb_weight[2];
+            default: below_sum = lsb_sum + msb_weight[3] + msb_weight[2] + msb_weight[1];
+        endcase
+    end
+
+    assign measured_weight = $signed({1'b0, below_sum}) - residue_mean;
+
+    // Scaling to 511.5 LSB: the excess over 511.5 is divided by the sum, bit by bit, and then
+    // every weight loses its share, W' = W - W * excess / sum, one weight a cycle.
+    logic [15:0]        weight_total;
+    logic signed [16:0] excess;
+    logic               excess_negative;
+    logic [15:0]        remainder, remainder_doubled;
+    logic [12:0]        quotient;
+    logic               quotient_bit;
+    logic [3:0]         scaled;
+    logic [12:0]        scaled_weight;
+    logic [25:0]        product;
+    logic [12:0]        correction;
+    logic signed [14:0] corrected;
+
+    always_comb begin
+        weight_total = 16'(lsb_sum);
+        for (int i = 0; i < 6; i++)
+            weight_total += 16'(msb_weight[i]);
+    end
+
+    assign excess = $signed({1'b0, weight_total}) - 17'sd8184;
+    assign remainder_doubled = remainder << 1;
+    assign quotient_bit = remainder_doubled >= weight_total;
+
+    always_ff @(posedge sequencer_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            excess_negative <= 1'b0;
+            remainder       <= '0;
+            quotient        <= '0;
+        end else if (state == SCALE) begin
+            if (scale_step == 5'd0) begin
+                excess_negative <= excess < 0;
+                remainder <= excess < 0 ? 16'(-excess) : 16'(excess);
+                quotient <= '0;
+            end else if (scale_step <= 5'(DIVIDE_STEPS)) begin
+                remainder <= quotient_bit ? remainder_doubled - weight_total : remainder_doubled;
+                // A sum more than an eighth off is scaled by an eighth, rather than wrapped
+                quotient <= quotient[12] ? 13'h1fff : {quotient[11:0], quotient_bit};
+            end
+        end
+    end
+
+    assign scaled = 4'(scale_step - 5'(DIVIDE_STEPS + 1));
+    assign scaled_weight = scaled < 4'd6 ? msb_weight[scaled[2:0]]
+                         : scaled < 4'd11 ? 13'(lsb_weight[3'(scaled - 4'd6)]) : 13'd0;
+    assign product = scaled_weight * quotient;
+    assign correction = 13'((product + 26'd32768) >> 16);
+    assign corrected = excess_negative ? $signed({2'b0, scaled_weight}) + $signed({2'b0, correction})
+                                       : $signed({2'b0, scaled_weight}) - $signed({2'b0, correction});
+
+    // Weight writes: each measured weight in step 1 of the next target, then the scaled ones
+    always_comb begin
+        weight_write  = 1'b0;
+        weight_select = '0;
+        weight_value  = '0;
+        if (measuring && step == 4'd1 && first_shot && target != 3'd0) begin
+            weight_write  = 1'b1;
+            weight_select = 4'(3'd5 - finished);
+            weight_value  = measured_weight < 0 ? 13'd0 : measured_weight > 16'sd8191 ? 13'h1fff : 13'(measured_weight);
+        end else if (state == SCALE && scale_step > 5'(DIVIDE_STEPS)) begin
+            weight_write  = 1'b1;
+            weight_select = scaled;
+            weight_value  = corrected < 0 ? 13'd0 : corrected > 15'sd8191 ? 13'h1fff : 13'(corrected);
         end
     end
 
@@ -202,7 +406,7 @@ module ligaro_ctrl (
         if (!reset_n)
             decisions <= '0;
         else
-            decisions <= {last_decision, dac_p};
+            decisions <= {decision, dac_p};
     end
 
     // Estimate: a decision of 1 (top_p above top_n) subtracts its weight
@@ -215,8 +419,7 @@ module ligaro_ctrl (
     end
 
     for (genvar i = 0; i < 5; i++) begin : lsb_terms
-        localparam logic signed [17:0] WEIGHT = $signed({5'd0, LSB_WEIGHTS[13 * i +: 13]});
-        assign term[6 + i] = decisions[6 + i] ? -WEIGHT : WEIGHT;
+        assign term[6 + i] = decisions[6 + i] ? -$signed({11'd0, lsb_weight[i]}) : $signed({11'd0, lsb_weight[i]});
     end
 
     assign term[11] = decisions[11] ? -18'(LAST_DECISION_WEIGHT) : 18'(LAST_DECISION_WEIGHT);
