@@ -313,11 +313,11 @@ module ligaro_ctrl (
             lsb_sum += 15'(lsb_weight[i]);
         case (finished)
             3'd0: below_sum = lsb_sum;
-            3'd1: below_sum = lsb_sum + msb_weight[5];
-            3'd2: below_sum = lsb_sum + msb_weight[5] + msb_weight[4];
-            3'd3: below_sum = lsb_sum + msb_weight[4] + msb_weight[3];
-            3'd4: below_sum = lsb_sum + msb_weight[3] + msb_weight[2];
-            default: below_sum = lsb_sum + msb_weight[3] + msb_weight[2] + msb_weight[1];
+            3'd1: below_sum = lsb_sum + 15'(msb_weight[5]);
+            3'd2: below_sum = lsb_sum + 15'(msb_weight[5]) + 15'(msb_weight[4]);
+            3'd3: below_sum = lsb_sum + 15'(msb_weight[4]) + 15'(msb_weight[3]);
+            3'd4: below_sum = lsb_sum + 15'(msb_weight[3]) + 15'(msb_weight[2]);
+            default: below_sum = lsb_sum + 15'(msb_weight[3]) + 15'(msb_weight[2]) + 15'(msb_weight[1]);
         endcase
     end
 

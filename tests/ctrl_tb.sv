@@ -458,6 +458,16 @@ module ctrl_tb;
             end
         end
 
+        // Offsets of 7.9 LSB of either sign at the input, inside the windows of 11.75 LSB
+        load_case("offset +10.5 mV", "ctrl_offset_plus.txt", 1'b1, 8);
+        reset_dut();
+        calibrate(cycles);
+        check_weights(WEIGHT_TOLERANCE, 1'b0);
+        load_case("offset -10.5 mV", "ctrl_offset_minus.txt", 1'b1, 9);
+        reset_dut();
+        calibrate(cycles);
+        check_weights(WEIGHT_TOLERANCE, 1'b0);
+
         // No noise, every residue 0.25 LSB from a threshold: the weights come out exact
         load_case("residues off the thresholds", "ctrl_threshold.txt", 1'b0, 2);
         reset_dut();

@@ -1,7 +1,7 @@
 # Writes the analog-model parameter files of the controller's calibration cases: tclsh ctrl_draws.tcl [FOLDER COUNT FIRST_SEED]
 #
-# With no arguments it writes ctrl_draw_1.txt to ctrl_draw_8.txt here, and ctrl_dead_comparator.txt,
-# draw 1 with a comparator dead for 2 us; all are committed with this script. Each draw has capacitor mismatch of 0.4 % per cap_cmim unit, an LSB segment 0 to
+# With no arguments it writes ctrl_draw_1.txt to ctrl_draw_8.txt here and the three variants at
+# the end, all committed with this script. Each draw has capacitor mismatch of 0.4 % per cap_cmim unit, an LSB segment 0 to
 # 5 % light, the weights then scaled to add up to 511.5 LSB (bottom-plate sampling puts every
 # switched capacitor in the full scale too), a comparator offset of up to 6 mV of either sign
 # and comparator noise of 0.2 to 0.26 LSB at the input.
@@ -89,13 +89,33 @@ for {set draw 0} {$draw < $count} {incr draw} {
     close $file
 }
 
-# Draw 1 again with the comparator's output held at 0 for 2 us, for the bias wait
+# Variants of draws 1 and 2: the comparator dead for 2 us, for the bias wait, and offsets of
+# plus and minus 10.5 mV (three times the 3.5 mV sigma of comparator_offset at tt) at the lowest
+# attenuation, 7.9 LSB at the input, for the calibration windows' margin
+proc variant {folder draw name changes} {
+    set file [open [file join $folder ctrl_draw_$draw.txt]]
+    set lines [split [string trimright [read $file] "\n"] "\n"]
+    close $file
+    set file [open [file join $folder $name] w]
+    puts $file "# Written by ctrl_draws.tcl: draw $draw with [dict keys $changes] changed"
+    foreach line [lrange $lines 1 end] {
+        set parameter [lindex $line 0]
+        if {[dict exists $changes $parameter]} {
+            set line [format "%-12s %.6f" $parameter [dict get $changes $parameter]]
+            dict unset changes $parameter
+        }
+        puts $file $line
+    }
+    dict for {parameter value} $changes {
+        puts $file [format "%-12s %.6f" $parameter $value]
+    }
+    close $file
+}
+
 if {$argc == 0} {
-    set file [open [file join $folder ctrl_draw_1.txt]]
-    set lines [read $file]
-    close $file
-    set file [open [file join $folder ctrl_dead_comparator.txt] w]
-    puts -nonewline $file $lines
-    puts $file [format "%-12s %.6f" dead_ns 2000]
-    close $file
+    variant $folder 1 ctrl_dead_comparator.txt {dead_ns 2000}
+    foreach {draw name offset_uv} {1 ctrl_offset_plus.txt 10500 2 ctrl_offset_minus.txt -10500} {
+        variant $folder $draw $name [list attenuation 0.68 offset_uv $offset_uv \
+            noise_uv [expr {0.23 * 0.68 * $lsb_uv}] kt_c_uv [expr {0.08 * 0.68 * $lsb_uv}]]
+    }
 }
