@@ -70,8 +70,10 @@ build/cosim/ctrl_tb.vvp: tests/ctrl_tb.sv rtl/ligaro_ctrl.sv $(AFE_MODEL)
 	@mkdir -p build/cosim
 	$(call IVERILOG,-s ctrl_tb tests/ctrl_tb.sv rtl/ligaro_ctrl.sv $(AFE_MODEL) $(KIT_CELLS_V))
 
+# The bench prints its failed checks as a figure for signoff, so the target reads that line.
 check-ctrl: build/cosim/ctrl_tb.vvp
-	vvp -n $< $(CTRL_TB_CASE)
+	set -o pipefail; vvp -n $< $(CTRL_TB_CASE) | tee build/cosim/ctrl_tb.log
+	@grep -q '^failures = 0$$' build/cosim/ctrl_tb.log
 
 # Calibration over more mismatch draws than the logic bench takes, outside CI: make cal-study DRAWS=100
 DRAWS ?= 100
