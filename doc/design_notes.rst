@@ -158,10 +158,57 @@ Planted errors in the last decision passed a code-only testbench
    and the fractional weight bits never reach the code. The Icarus testbench now also checks the
    internal estimate from all twelve decisions.
 
+Icarus stopped on a list of reals
+   Assigning a queue of reals from a literal list (``values = {-300.25, 0.3}``) stops Icarus 13
+   with an internal assertion in elab_expr.cc. The logic bench builds its input lists with
+   ``push_back``.
+
 Valid came too early for the code reader
    The first controller raised ``valid`` 13.5 cycles after the sampling instant, which the
    measurement script would have paired with the wrong frame. ``data`` now loads at the end of
    cycle 3, so ``valid`` comes 16.5 cycles after its sampling instant.
+
+Calibration
+-----------
+
+Figures in this section come from the controller RTL around the analog macro model in Icarus,
+the logic bench (``signoff sim signoff/ligaro.toml logic --corner tt``) or ``make cal-study``
+over 100 draws, unless an entry says it is a calculation.
+
+First-order scaling missed by 0.6 LSB on W2
+   The sequence was first written to scale with W' = W - W (S - 511.5) / 512. A LSB segment 5 %
+   light makes every measured MSB weight 5 % heavy against it, so S comes to about 538 LSB, and
+   the first-order form then leaves a relative error of about (26.9 / 512) squared, 0.28 % or
+   0.66 LSB on W2 (by calculation). The controller now divides the excess by the sum bit by bit
+   in 16 cycles and takes W' = W - W (S - 511.5) / S, one weight a cycle.
+
+Shots on C7 and C6 alone left the large weights noisy
+   The plan put most shots on C7 and C6 because their errors reach every larger weight. After
+   the scaling to 511.5 most of that propagation cancels, since the error it adds to each weight
+   is close to proportional to the weight. By calculation an error in C7's mean residue moves
+   the scaled W7 by 0.57 of it and W2 by 0.32, while C2's own moves W2 by 0.53, so C2 needs
+   about as many shots as C7. Repeating the final comparison bought little, because the residue
+   left after C12 lies anywhere within plus and minus 0.5 LSB, where a comparator with 0.2 LSB of
+   noise saturates, so the error of a shot is set by its last search decision. We take two final
+   decisions of 1/8 LSB and 10-cycle shots, 16 a side for C7 and C2 and 8 for the others. Over
+   100 draws the stored weights are within 0.036 to 0.046 LSB rms (W4 the worst), 1760 cycles
+   after reset release.
+
+A search one step short passed every mismatch draw
+   With the planted fault of ``tests/faults/ctrl_search_from_c9.patch`` (every search starting
+   at C9, a window of plus and minus 6.75 LSB) all eight draws still calibrated within 0.2 LSB.
+   The unswitched C8 adds the same constant to both sides' estimates, and the mirrored side
+   takes it out again, so only a residue that no longer fits the window shows. The draws have
+   at most 6 mV of offset, 4.5 LSB at the lowest attenuation, and fit. The bench now also
+   calibrates with plus and minus 10.5 mV, three times the 3.5 mV sigma of comparator_offset at
+   tt, at an attenuation of 0.68 (7.9 LSB), which the full window covers. With the patch those
+   two cases fail 9 checks, without it none.
+
+Neighbouring seeds gave the same draw
+   Tcl's ``rand()`` is a multiplicative generator, so ``srand`` with seeds 1, 2, 3 gave first
+   values nearly in proportion, and the draws' LSB segments came out 0.7, 1.3, 2.0 ... % light in
+   a row. ``tests/cases/ctrl_draws.tcl`` now uses its own xorshift64 and drops its first 20
+   values after seeding.
 
 Comparator
 ----------

@@ -42,16 +42,20 @@ Findings of the first review
      - serious
      - Weights, calibration state and output register behind sg13g2_lgcp_1 gates, at most 40
        flip-flops clocked every cycle.
-     - The controller instantiates the gates. The ``power`` row needs the routed controller's
-       power, which is not built yet (pending), and the flip-flop count is from Yosys only.
+     - The controller instantiates the gates. ``make synth-ctrl`` (Yosys) counts 34 flip-flops
+       clocked every cycle and 211 behind the gates, and fails above 40. The ``power`` row needs
+       the routed controller's power, which is not built yet (pending).
    * - 4
      - Sixteen readings on a 1 LSB grid leave a grid bias of up to 0.14 LSB, and all 8 seeds pass
        DNL together only about 30 % of the time.
      - serious
      - Half-LSB search resolution, windowed searches, the last comparison repeated on the held
        residue, most repetitions on C7 and C6.
-     - Not built yet: the model and the calibration sequence are pending, with the noise-free
-       model case of a residue 0.25 LSB from a threshold.
+     - The ``logic`` bench (row ``logic_bench``) calibrates eight mismatch draws of the model
+       with noise, offsets of both signs and at three sigma, and holds every stored weight within
+       0.2 LSB of the model's. Its noise-free case, with every residue 0.25 LSB from a threshold,
+       must store the weights exactly. ``make cal-study`` gives 0.036 to 0.046 LSB rms over 100
+       draws. The model's ENOB and DNL rows are the model's own (pending there).
    * - 5
      - Rounding calibrated weights to a 1 LSB grid makes codes 511 and 512 up to 1.45 LSB wide.
      - serious
@@ -62,11 +66,12 @@ Findings of the first review
      - Calibration starting 800 ns after reset, before the bias has started, stores W7 as 19
        instead of 12.
      - serious
-     - The controller waits 336 cycles (2.1 us) after reset before it measures anything.
-     - ``startup`` shows the bias settling at every corner. The logic bench case with a
-       comparator dead for 2 us is not built yet (pending). The whole-circuit start-up at ss_cold with
-       rst_n released at 90 % of VDD (Crossings) found the bias settling 407 ns after the first
-       sampling instant, so the wait is too short there (pending).
+     - The controller waits 448 cycles (2.8 us) after reset before it measures anything.
+     - ``startup`` shows the bias settling at every corner. The ``logic`` bench calibrates with
+       the model's comparator dead for the first 2 us and checks the first top-plate reset comes
+       after the wait. The whole-circuit start-up at ss_cold with rst_n released at 90 % of VDD
+       (Crossings) found the bias settling 2.55 us after the release, longer than the old wait
+       of 336 cycles. That crossing has not been run again with the 448-cycle wait (pending).
    * - 7
      - On slow Liberty the DAC moves about 1.6 ns after the falling edge and has 1.5 ns left to
        settle.
@@ -109,13 +114,16 @@ Cases of the second review
        clip on a part with a few LSB of offset and store W7 too high.
      - The model takes each seed's comparator offset from the block simulation, and every
        calibration window covers the residue plus that offset in both signs.
-     - Not built yet (model, calibration), pending.
+     - Every window is plus and minus 11.75 LSB. The ``logic`` bench calibrates with offsets of
+       up to 6 mV of both signs in its draws and with plus and minus 10.5 mV at an attenuation of
+       0.68 (7.9 LSB), and the planted fault that starts the search at C9 fails those two cases.
    * - 2
      - No bench runs calibration on transistors, and nothing orders cal_reset against the
        capacitor flip, so the residue could drain into vcal.
      - cal_reset falls at least half a cycle before the flip. A short transistor bench with the
        real controller measures C2 and C7 on both sides and compares the residues with the model.
-     - Not built yet (calibration sequence), pending.
+     - cal_reset falls a whole cycle before the flip, which the ``logic`` bench checks for every
+       shot. The transistor bench is not built yet (pending).
    * - 3
      - The routed controller's clock-to-output delay is in no bench, so DAC settling can fail hot
        and slow while every row passes.
@@ -129,7 +137,9 @@ Cases of the second review
        saturate at about 0.964 V.
      - After calibration every weight, the LSB segment's included, is scaled so that the
        weights add up to 511.5, and the model checks calibrated codes near both ends.
-     - Not built yet (calibration, model), pending.
+     - The controller scales all eleven weights to 511.5 LSB. The ``logic`` bench calibrates a
+       model with a LSB segment 5 % light and no offset, and plus and minus 99.9 % of full scale
+       must give codes 1023 and 0.
    * - 5
      - Benches use the schematic DAC with an estimated bridge wire load while the acceptance
        depends on the extracted one.

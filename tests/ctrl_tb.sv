@@ -340,6 +340,7 @@ module ctrl_tb;
 
     // Stored weights against the model's, both scaled to add up to 511.5 LSB
     real square_sum [11];
+    real largest_error = 0.0;
     int  draws_seen = 0;
 
     task automatic check_weights(input real tolerance, input bit record);
@@ -349,8 +350,11 @@ module ctrl_tb;
             check(error <= tolerance && error >= -tolerance,
                   $sformatf("W%0d stored %0.4f, true %0.4f, off by more than %0.4f LSB", i + 2, stored_weight(i),
                             true_weight(i), tolerance));
-            if (record)
+            if (record) begin
                 square_sum[i] += error * error;
+                if (error > largest_error || -error > largest_error)
+                    largest_error = error < 0.0 ? -error : error;
+            end
         end
         if (record)
             draws_seen++;
@@ -390,6 +394,7 @@ module ctrl_tb;
         for (int i = 0; i < 11; i++)
             $write(" %0.4f", $sqrt(square_sum[i] / (draws_seen > 0 ? draws_seen : 1)));
         $write("\n");
+        $display("largest weight error over the draws: %0.4f LSB", largest_error);
         $display("codes checked = %0d", codes_checked);
         $display("cal_cycles = %0d", cal_cycles);
         $display("reset_unknown_outputs = %0d", $countones(unknown_seen));

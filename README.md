@@ -4,8 +4,7 @@ Ligaro is a 10-bit, 10 MS/s fully differential SAR ADC for IHP SG13G2. It runs f
 core supply (1.08 to 1.32 V) over -40 to 125 C, converts against a 1.0 V reference with a full
 scale of 2.0 Vppd, and takes a 160 MHz clock, 16 cycles a conversion. The search takes twelve
 non-binary steps with redundancy, so a decision spoiled by incomplete DAC settling is corrected
-later in the search, and the controller is built to measure its own MSB capacitor weights at
-start-up (that sequence is not built yet, see below).
+later in the search, and the controller measures its own MSB capacitor weights at start-up.
 
 ```
  clk ─► clkbuf ─┬────────────────────────────────► ctrl (SystemVerilog, sg13g2_stdcell)
@@ -57,7 +56,8 @@ exist. Rows that are not met or not built yet are listed in `signoff/pending`.
 | LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
 | largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
 | analog macro power at 10 MS/s (power) | total at most 800 uW | 150.5 uW (VDD 128.2, VREF 22.3) | | | |
-| codes checked in the controller's Icarus testbench (make check-ctrl) | 0 failed | 52,147 passed | | | |
+| failed checks of the logic bench, controller around the model (logic) | 0 | 0 | | | |
+| calibration from reset release to cal_done (logic) | at most 2000 cycles | 1760 | | | |
 
 The equaliser clears the preamplifier before every decision, so the comparator no longer carries
 the large early decisions into the late ones, and the converter meets its line error at every
@@ -129,7 +129,7 @@ on each top plate.
 | cal_skip | in | convert with nominal weights and no calibration |
 | data[9:0] | out | offset-binary code, one frame of latency |
 | valid | out | high for one cycle when data changes |
-| cal_done | out | weights measured and in use (stays low until the calibration is built) |
+| cal_done | out | weights measured, scaled and in use; stays low with cal_skip high |
 
 ## How it converts
 
@@ -150,10 +150,37 @@ ending at -460.75 and code 51. The decision that overshot was corrected by the r
 later steps, without any step being larger than the remaining ones. The transistor run gives
 52 for this input, a code above the ideal one, which the straight-line fit takes up.
 
-The start-up weight measurement is not built yet. With cal_skip low the controller waits 336
-cycles for the comparator bias and then converts with the nominal weights, keeping cal_done low.
-The rules that the calibration must follow when it is built are kept with the other open items
-in `signoff/pending` and in the design review.
+## Start-up calibration
+
+After reset release (and the two cycles of the reset synchroniser) the controller waits 448
+cycles, 2.8 us, for the comparator bias, because the whole circuit at ss_cold with rst_n released
+at 90 % of VDD needs 2.55 us. It then measures C7, C6, C5, C4, C3 and C2 in that order, in shots
+of 10 cycles that alternate between the P side and the mirrored N side. In a shot of C(m) the top
+plates are reset to vcal for two cycles with C(m) at VREF and every smaller capacitor at ground on
+the measured side. A cycle after cal_reset falls, C(m) goes to ground and the smaller ones to
+VREF, except C6 and C7 for C2 and C3 and C7 for C4, which stay at ground so that every nominal
+residue is 1.5 LSB. The LSB segment then searches the residue as in a conversion, five switched
+decisions over C8 to C12 and two final decisions of 1/8 LSB each, a window of plus and minus
+11.75 LSB. The comparator offset enters both sides with opposite signs and cancels in the mean.
+
+| capacitor | C7 | C6 | C5 | C4 | C3 | C2 |
+|---|---|---|---|---|---|---|
+| shots on each side | 16 | 8 | 8 | 8 | 8 | 16 |
+| capacitors added to the residue | C8..C12 | C7..C12 | C6..C12 | C5, C6, C8..C12 | C4, C5, C8..C12 | C3..C5, C8..C12 |
+
+W(m) is the sum of the calibrated weights that the flip added, less the mean residue, and is
+stored with 4 fractional bits. Once C2 is stored, every weight, the LSB segment's included, is
+multiplied by 511.5 over the sum of all eleven, from a quotient found bit by bit in 16 cycles,
+and cal_done rises 1760 cycles after reset release. For example, a LSB segment 5 % light makes
+every measured MSB weight 5 % heavy, so the sum comes to about 538 LSB before the scaling and
+plus and minus full scale would not reach the end codes. With cal_skip high the controller keeps
+the nominal weights and converts 6 edges after reset release.
+
+Over 100 mismatch draws of the model (`make cal-study`, capacitor mismatch of 0.4 % a unit, the
+LSB segment up to 5 % light, comparator offsets up to 6 mV of either sign and 0.2 to 0.26 LSB of
+comparator noise at the input) every stored weight is within 0.036 to 0.046 LSB rms of the model's
+weights scaled to 511.5, and the largest error is 0.133 LSB. The weights of C8 to C12 are held
+to about 0.02 LSB rms by the 1/16 LSB grid alone.
 
 ## Files
 
@@ -164,7 +191,7 @@ in `signoff/pending` and in the design review.
 | rtl/ | the controller and its co-simulation wrapper |
 | benches/ | ngspice decks of the sign-off benches |
 | measure/ | Tcl measurements that the benches' post scripts use |
-| tests/ | tcltest suites, the controller's Icarus testbench, test inputs in tests/cases and planted faults in tests/faults |
+| tests/ | tcltest suites, the controller's logic bench around the model, test inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | layout/ | the Magic script that draws the DAC core |
 | doc/ | the design review, the design notes and the layout picture with the script that renders it |
@@ -176,10 +203,12 @@ Two commands, from the project root on a machine with the tools below:
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells, draws the DAC core, builds the controller's co-simulation, and converts the four DC inputs at tt, printing each code and the line error |
-| `make test` | runs the tcltest suites and the controller's Icarus testbench, then `signoff run` on signoff/cdac.toml and signoff/ligaro.toml |
+| `make test` | runs the tcltest suites and the controller's logic bench, then `signoff run` on signoff/cdac.toml and signoff/ligaro.toml |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see doc/crossings.rst) |
 
 `make sim BENCH=sampler CORNER=ss_hot` runs one bench at one corner while working.
+`make cal-study DRAWS=100` runs the logic bench over that many freshly drawn model parameter files
+(`tests/cases/ctrl_draws.tcl`) and prints each weight's rms error, outside CI.
 `make layout-image` renders
 `doc/cdac_layout.png` again from the GDS.
 
