@@ -56,8 +56,8 @@ exist. Rows that are not met or not built yet are listed in `signoff/pending`.
 | LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
 | largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
 | analog macro power at 10 MS/s (power) | total at most 800 uW | 150.5 uW (VDD 128.2, VREF 22.3) | | | |
-| failed checks of the logic bench, controller around the model (logic) | 0 | 0 | | | |
-| calibration from reset release to cal_done (logic) | at most 2000 cycles | 1760 | | | |
+| failed checks of the logic bench, controller RTL around the model in Icarus (logic) | 0 | 0 | | | |
+| calibration from reset release to cal_done, RTL (logic) | at most 2000 cycles | 1760 | | | |
 
 The equaliser clears the preamplifier before every decision, so the comparator no longer carries
 the large early decisions into the late ones, and the converter meets its line error at every
