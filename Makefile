@@ -18,7 +18,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test crossings clean
 
-all: netlists cosim layout convert
+all: netlists cosim layout flow convert
 
 netlists: $(NETLISTS)
 
@@ -78,6 +78,40 @@ synth-ctrl: rtl/ligaro_ctrl.sv
 	@grep -E 'DFF|lgcp' build/yosys/ligaro_ctrl.stat
 # end of controller
 
+# Controller through the stock OpenROAD flow. The whole flow runs again after any change, because
+# the flow's own make rules do not follow its configuration.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/ligaro_ctrl/base
+FLOW_LOGS := $(FLOW_WORK)/logs/ihp-sg13g2/ligaro_ctrl/base
+FLOW_CORES := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+FLOW_INPUTS := rtl/ligaro_ctrl.sv $(addprefix flow/,config.mk ligaro_ctrl.sdc pins.tcl post_cts.tcl make_tracks.tcl fastroute.tcl)
+FLOW_CORNERS := slow typical fast
+
+.PHONY: flow
+
+flow: build/flow/ctrl_delay.spice
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	set -o pipefail; start=$$(date +%s); \
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+		NUM_CORES=$(FLOW_CORES) $(FLOW_LOGS)/6_report.log > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -40 $(FLOW_WORK)/flow.log; exit 1; }; \
+	echo "flow took $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores" | tee $(FLOW_WORK)/flow_time.txt
+
+# Each corner in its own session: Liberty, extraction at that corner's RC and the SDC
+build/flow/timing/%.rpt: $(FLOW_RESULTS)/6_final.odb flow/routed_timing.tcl flow/ligaro_ctrl.sdc
+	@mkdir -p build/flow/timing
+	LIGARO_CORNER=$* LIGARO_RESULTS=$(FLOW_RESULTS) LIGARO_OUT=$(CURDIR)/build/flow/timing \
+		openroad -no_init -no_splash -exit flow/routed_timing.tcl > build/flow/timing/$*.log 2>&1 \
+		|| { tail -20 build/flow/timing/$*.log; exit 1; }
+	@test -s $@
+
+build/flow/ctrl_delay.spice: $(FLOW_CORNERS:%=build/flow/timing/%.rpt) measure/flow_delay.tcl measure/flowreport.tcl
+	tclsh measure/flow_delay.tcl build/flow/timing $@
+# end of controller flow
+
 convert: netlists cosim
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
@@ -86,7 +120,7 @@ sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout check-ctrl
+test: netlists cosim layout flow check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
