@@ -18,7 +18,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test crossings clean
 
-all: netlists cosim layout flow convert
+all: netlists cosim layout flow activity convert
 
 netlists: $(NETLISTS)
 
@@ -110,17 +110,30 @@ build/flow/timing/%.rpt: $(FLOW_RESULTS)/6_final.odb flow/routed_timing.tcl flow
 
 build/flow/ctrl_delay.spice: $(FLOW_CORNERS:%=build/flow/timing/%.rpt) measure/flow_delay.tcl measure/flowreport.tcl
 	tclsh measure/flow_delay.tcl build/flow/timing $@
+
+# Activity for the power bench: eight conversion frames of the Icarus testbench, well after reset
+.PHONY: activity
+
+activity: build/power/ctrl_activity.vcd
+
+build/power/ctrl_activity.vvp: tests/ctrl_tb.sv flow/ctrl_activity.sv rtl/ligaro_ctrl.sv
+	@mkdir -p build/power
+	$(call IVERILOG,-s ctrl_tb -s ctrl_activity tests/ctrl_tb.sv flow/ctrl_activity.sv rtl/ligaro_ctrl.sv $(KIT_CELLS_V))
+
+build/power/ctrl_activity.vcd: build/power/ctrl_activity.vvp
+	vvp -n $< +activity=$@ > build/power/ctrl_activity.log
+	@grep -q '^ctrl_activity: 8 frames' build/power/ctrl_activity.log && test -s $@ || { cat build/power/ctrl_activity.log; rm -f $@; exit 1; }
 # end of controller flow
 
-convert: netlists cosim
+convert: netlists cosim flow
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # One bench at one corner while working: make sim BENCH=sampler CORNER=tt
-sim: netlists cosim
+sim: netlists cosim flow activity
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout flow check-ctrl
+test: netlists cosim layout flow activity check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
@@ -131,7 +144,7 @@ CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passives_bcs,ff_passives_w
 CROSSING_BENCHES := comparator_hold comparator_recovery startup bootstrap_stress bpdrv dac_step
 JOBS ?= 2
 
-crossings: netlists cosim
+crossings: netlists cosim flow
 	@mkdir -p build/crossings
 	-set -o pipefail; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log

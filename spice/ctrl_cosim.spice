@@ -23,15 +23,13 @@ ain [comp_core cal_skip_core rst_n_core clk_core] [comp_d cal_skip_d rst_n_d clk
 .model ctrl_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * The logic has no delays of its own, so the model's output delay stands in for the routed
-* controller's clock tree and clock-to-output delay, estimated from the kit's Liberty of each
-* corner until the routed delays exist: two levels of sg13g2_buf_16 at 0.37 pF and 0.1 ns input
-* slew, the clock inversion of the falling-edge registers (sg13g2_inv_4 at 0.05 pF) and
-* sg13g2_dfrbp_1 clock to Q at 23 fF with 0.17 ns clock slew. The kit has one slow Liberty
-* (1.08 V, 125 C), one typical (1.2 V, 25 C) and one fast (1.32 V, -40 C), so the supply picks
-* the table, and a slow part at -40 C takes the hot figure. The input and output cells are
-* simulated on transistors and are not part of it.
-*   slow 0.48 + 0.14 + 0.46 = 1.08 ns, typical 0.34 + 0.10 + 0.31 = 0.75 ns, fast 0.24 + 0.07 + 0.22 = 0.53 ns
-.param ctrl_delay = {vdd < 1.14 ? 1.08n : (vdd > 1.26 ? 0.53n : 0.75n)}
+* controller's clock tree and clock-to-output delay. make flow writes it from the routed timing,
+* one figure a supply (slow Liberty at 1.08 V, typical at 1.2 V, fast at 1.32 V), and a slow part
+* at -40 C takes the hot figure. d_cosim has one delay for all outputs, so it is the latest DAC
+* line, taken at the input of its port buffer because the output cells below are simulated on
+* transistors in its place. The clock's input cell has no counterpart in the routed controller,
+* whose tree takes the port directly, so the outputs here come about one buffer delay late.
+.include $ROOT/build/flow/ctrl_delay.spice
 
 * Bits go first to last from the top of each vector.
 alogic [comp_d cal_skip_d rst_n_d clk_d]
