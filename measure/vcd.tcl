@@ -22,6 +22,7 @@ proc vcd::activity {path scope} {
     close $channel
 
     set unit {}
+    set declared {}
     set scopes {}
     set bits {}
     set index 0
@@ -53,6 +54,7 @@ proc vcd::activity {path scope} {
                 set fields [lrange $tokens $index [expr {$end - 1}]]
                 set index [expr {$end + 1}]
                 lassign $fields type width code name range
+                dict set declared $code 1
                 if {![string is integer -strict $width] || $width < 1} {
                     error "vcd: cannot read the variable '[join $fields]' in $path"
                 }
@@ -133,6 +135,9 @@ proc vcd::activity {path scope} {
         }
         if {![regexp {^[01xz]+$} $value]} {
             error "vcd: cannot read the value '$token' in $path"
+        }
+        if {![dict exists $declared $code]} {
+            error "vcd: '$token' changes an undeclared variable in $path"
         }
         if {![dict exists $bits $code]} {
             # parameters and signals outside the scope
