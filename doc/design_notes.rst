@@ -163,6 +163,39 @@ Valid came too early for the code reader
    measurement script would have paired with the wrong frame. ``data`` now loads at the end of
    cycle 3, so ``valid`` comes 16.5 cycles after its sampling instant.
 
+Outputs to the macro late after the stock clock tree
+   The second run of ``make flow`` missed setup by 0.300 ns at the slow corner with the 5 % derate:
+   ``sample`` reached its port 1.300 ns and the DAC lines 1.245 ns after the clock edge, against the
+   1.0 ns of the launch budget. The tree builder had balanced the ungated registers against the
+   clock gates' insertion delay with two delay buffers (0.25 ns at slow). The tree is now built
+   with ``-no_insertion_delay`` and the pins that face the analog macro sit on one edge, so the
+   gated registers clock up to 0.45 ns later and hold is repaired for that. The third run met
+   setup by 0.044 ns (``sample`` 0.956 ns, DAC lines 0.921 ns).
+
+Controller power read 113 mW
+   The first power script set the register activities from the VCD in transitions per second,
+   where OpenSTA takes them per nanosecond, and the controller came out at 113 mW. They are now
+   converted to OpenSTA's time unit, giving 750 uW.
+
+Register activity lost between the RTL and the routed netlist
+   OpenSTA's ``read_vcd`` matched only 50 of 2,478 pins, the ports and the gated clocks, because
+   synthesis renames the registers' output nets, and the rest fell back to its default activity.
+   The register bits are now put on each register's Q pin by its instance name
+   (``cycle[3]$_DFF_PN1_``), which covers 66 of the 68 registers. The two that are left are state
+   bits added by the synthesis of the state machine. The state is constant in the window, so they
+   are static either way.
+
+Controller power over the limit (open)
+   The power bench gives 900.6 uW at tt against 800 uW (analog macro 150.6 uW, routed controller
+   750.0 uW from OpenSTA at the typical Liberty with the routed parasitics and eight frames of the
+   Icarus testbench's activity). The 33 registers clocked every cycle draw 339 uW, about 10 uW
+   each, and the 35 behind clock gates 27 uW. The clock tree's 18 ``sg13g2_buf_8`` draw 185 uW.
+   The count is within the 40 of the budget, but the registers and tree alone take 1.5 times the
+   controller's 250 uW, so the budget's allowance per register is too large for this library. A
+   tree of ``sg13g2_buf_4``
+   was tried before routing only, where it moved the DAC lines 0.03 ns later at slow, and its power
+   was not measured.
+
 Comparator
 ----------
 

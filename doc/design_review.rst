@@ -42,8 +42,9 @@ Findings of the first review
      - serious
      - Weights, calibration state and output register behind sg13g2_lgcp_1 gates, at most 40
        flip-flops clocked every cycle.
-     - The controller instantiates the gates. The ``power`` row needs the routed controller's
-       power, which is not built yet (pending), and the flip-flop count is from Yosys only.
+     - The controller instantiates the gates. The ``flow`` bench counts 33 of 68 routed registers
+       clocked every cycle. The ``power`` row adds the routed controller from OpenSTA and misses at
+       900.6 uW, the controller alone drawing 750 uW (pending).
    * - 4
      - Sixteen readings on a 1 LSB grid leave a grid bias of up to 0.14 LSB, and all 8 seeds pass
        DNL together only about 30 % of the time.
@@ -75,9 +76,8 @@ Findings of the first review
        at ss_hot.
      - ``convert`` prints the settled fraction of the top plates at each evaluation edge for
        every capacitor and the DAC launch at every corner (row ``dac_launch``, findings of the
-       review of the first cut, 14). With the Liberty estimate of the controller the launch misses
-       1.5 ns at ss_hot and ss_cold (pending), and the fallback is not built yet. The routed
-       controller's delays are not applied yet (second review, case 3).
+       review of the first cut, 14). With the routed controller's delays the launch is 1.441 ns
+       at ss_hot. ss_cold has not been run with them yet (pending), and the fallback is not built.
    * - 8
      - A NAND SR latch behind a PMOS-input StrongARM loses the decision 0.3 ns after clk falls.
      - moderate
@@ -122,8 +122,10 @@ Cases of the second review
      - The 1.5 ns launch budget is split between the controller and bpdrv, the flow constrains
        clock-to-output with the clock tree, and convert applies the routed slow-corner delays to
        the co-simulated outputs.
-     - Still open, pending: convert drives the macro through the controller's output cells with
-       bridge edges only.
+     - The ``flow`` bench prints each output group's clock-to-output delay at the slow, typical
+       and fast corners (DAC lines 0.921 ns at slow, within 1.0 ns), and ``make flow`` writes the
+       co-simulation's delay of each supply from them. convert at ss_hot launches the DAC 1.441 ns
+       after the falling edge.
    * - 4
      - Calibration measures the MSB weights against a light LSB segment, so they grow and codes
        saturate at about 0.964 V.
@@ -195,10 +197,11 @@ unless the row says otherwise, and the runs are named in the README's results.
    * - 14
      - The co-simulation put every controller output 200 ps after the clock at every corner.
      - serious
-     - The co-simulated controller's delay comes from the kit's Liberty of each corner (1.08, 0.75
-       and 0.53 ns), and convert prints the DAC launch at the driver inputs and at the switch gates.
+     - The co-simulated controller's delay came from the kit's Liberty of each corner (1.08, 0.75
+       and 0.53 ns) and now comes from the routed controller, and convert prints the DAC launch at the driver inputs and at the switch gates.
      - ``convert`` prints ``launch_ctrl_ns`` and ``launch_dac_ns``; row ``dac_launch`` holds the
-       switch gates to 1.5 ns after the falling edge. The routed delays are pending (flow).
+       switch gates to 1.5 ns after the falling edge. The co-simulation now takes the routed
+       delays (0.739, 0.466 and 0.309 ns at the DAC lines' port buffers).
    * - 15
      - The DAC time constant was read on the hold-start edge, where every bottom plate rises
        together.

@@ -25,9 +25,11 @@ Every figure below is from a transistor simulation of the schematic leaf cells w
 (`cdac`) drawn and extracted, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), nominal capacitors and no mismatch unless a row says
 otherwise. They come from `signoff sim signoff/ligaro.toml BENCH` runs of each bench at its
-corners on the design as committed, and `signoff run` in CI runs the same benches. The co-simulated
-controller's delay is estimated from the kit's Liberty of each corner until the routed delays
-exist. Rows that are not met or not built yet are listed in `signoff/pending`.
+corners on the design as committed, and `signoff run` in CI runs the same benches. The convert
+rows were run with the co-simulated controller's delay estimated from the kit's Liberty of each
+corner. The co-simulation now takes the routed delays (see Controller flow below), and with them
+only convert at ss_hot has been run so far. Rows that are not met or not built yet are listed in
+`signoff/pending`.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -56,7 +58,8 @@ exist. Rows that are not met or not built yet are listed in `signoff/pending`.
 | comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.73 to 5.83 mV (2 missed) | | | |
 | LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
 | largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
-| analog macro power at 10 MS/s (power) | total at most 800 uW | 150.5 uW (VDD 128.2, VREF 22.3) | | | |
+| analog macro power at 10 MS/s (power) | | 150.6 uW (VDD 128.3, VREF 22.3) | | | |
+| analog macro and routed controller at 10 MS/s (power) | total at most 800 uW | 900.6 uW (missed), controller 750.0 uW | | | |
 | codes checked in the controller's Icarus testbench (make check-ctrl) | 0 failed | 52,147 passed | | | |
 
 The equaliser clears the preamplifier before every decision, so the comparator no longer carries
@@ -73,9 +76,50 @@ the held samples carry a third harmonic. The converted codes do not follow it to
 because each conversion ends with the top plates near the 0 V at which they were sampled, but the
 row misses, and the remedy lies in the comparator's input (design notes, Sampler).
 
-The crossings of the specification's ranges are in `doc/crossings.rst`. The analog power is the
-macro alone. The controller's power needs its routed netlist, which is not built yet, so the
-power row of the specification is open.
+The crossings of the specification's ranges are in `doc/crossings.rst`. The power row misses by
+100 uW. The routed controller draws 750 uW in OpenSTA, three times its share of the plan's power
+budget, and most of it goes to the 33 registers clocked every cycle and their clock tree (design
+notes, Controller and co-simulation).
+
+## Controller flow
+
+`make flow` takes `rtl/ligaro_ctrl.sv` through the stock OpenROAD flow on sg13g2_stdcell
+(`flow/config.mk`, constraints in `flow/ligaro_ctrl.sdc`) into `build/flow`, and `make test`
+builds it before the sign-off. The flow repairs the slow and fast Liberty corners with a 5 %
+derate. Each routed corner is then timed in a session of its own by `flow/routed_timing.tcl`,
+with the design extracted afresh and its RC moved by 11 % towards the corner. The `flow` bench
+reads those reports. The last `make flow` on this machine took 162 s on 4 cores (two earlier
+runs of the same size took 341 and 388 s, nearly all of it in detailed routing).
+
+| figure (flow bench, routed, 5 % derate) | limit | slow (1.08 V, 125 C) | typical (1.2 V, 25 C) | fast (1.32 V, -40 C) |
+|---|---|---|---|---|
+| setup slack | at least 0 | 0.044 ns | 0.406 ns | 0.610 ns |
+| hold slack | at least 0 | 0.241 ns | 0.128 ns | 0.051 ns |
+| clock edge to `sample` | at most 1.0 ns | 0.956 ns | 0.594 ns | 0.390 ns |
+| clock edge to `comp_en` | at most 1.0 ns | 0.824 ns | 0.517 ns | 0.341 ns |
+| clock edge to the DAC lines | at most 1.0 ns | 0.921 ns | 0.573 ns | 0.373 ns |
+| clock edge to `data`, `valid`, `cal_done` | | 1.217 ns | 0.764 ns | 0.506 ns |
+| co-simulation delay (DAC lines at their port buffers) | | 0.739 ns | 0.466 ns | 0.309 ns |
+
+The detailed router leaves no violation. 68 registers are placed, 33 of them clocked every cycle
+and the rest behind `sg13g2_lgcp_1` gates. `cal_reset` is tied off in the RTL and has no timed
+path yet. The delays count from the clock edge at the `clk` port, clock tree included. The
+outputs to the analog macro have 1.0 ns after either clock edge, and the comparator's decision
+arrives 1.2 ns after the rising edge and is taken on the falling one. `rst_n` and `cal_skip` keep
+a bound of one period and have no hold check, because the first enters the reset synchroniser
+and the second is static while the controller runs.
+
+`make flow` also writes `build/flow/ctrl_delay.spice`, the delay that `spice/ctrl_cosim.spice`
+gives every co-simulated output, one figure a supply. It is the latest DAC line at its port
+buffer's input, because the co-simulation has transistor output cells in place of the port
+buffers. With it, convert at ss_hot launches the DAC 1.441 ns after the falling clock edge
+(1.781 ns with the Liberty estimate), with a worst residue of 3.2 LSB at an evaluation edge and
+a line error of 1.8 LSB.
+
+The power bench adds the routed controller from OpenSTA at the typical Liberty, with the
+parasitics of the routed design and a VCD of eight conversion frames. `make activity` makes the
+VCD with `flow/ctrl_activity.sv` compiled beside the Icarus testbench (`cal_skip` high, the eight
+frames from the 16th rise of `sample` after reset).
 
 ## Drawn DAC core
 
