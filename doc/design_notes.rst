@@ -133,16 +133,17 @@ Settling read on one top plate
 Controller and co-simulation
 ----------------------------
 
-DAC launch later than its budget at ss_hot (open)
+DAC launch later than its budget at ss_hot
    With the co-simulated controller's delay taken from the kit's Liberty of each corner in place
    of a flat 200 ps, the driver inputs move 1.41 ns after the controller's falling clock edge at
    ss_hot and ss_cold, and the switch gates 1.78 ns after it, against 1.5 ns in the budget
    (convert, extracted core). The slow Liberty alone gives 1.08 ns for the clock tree, the clock
    inversion of the falling-edge registers and clock to Q, before the input and output cells. The
    converter still meets its linearity there, at 1.8 LSB, because the early steps have redundancy,
-   but the late settled fractions fall to 0.85. The fix is the fallback of the plan's review: the
-   comparator's latched decision drives the drivers through a step select registered a cycle
-   ahead, so the DAC moves with the decision and not a clock tree later.
+   but the late settled fractions fall to 0.85. The estimate was pessimistic. With the routed
+   controller's delays (0.739 ns at the DAC lines' port buffers at slow, from ``make flow``) the
+   switch gates move 1.441 ns after the edge at ss_hot and 1.427 ns at ss_cold, and the fallback
+   of the plan's review (a step select registered a cycle ahead) is not needed.
 
 Wide output vector stuck at 0
    A 37-bit output vector of the co-simulation wrapper left every output at 0 with no message,

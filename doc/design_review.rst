@@ -77,7 +77,7 @@ Findings of the first review
      - ``convert`` prints the settled fraction of the top plates at each evaluation edge for
        every capacitor and the DAC launch at every corner (row ``dac_launch``, findings of the
        review of the first cut, 14). With the routed controller's delays the launch is 1.441 ns
-       at ss_hot. ss_cold has not been run with them yet (pending), and the fallback is not built.
+       at ss_hot and 1.427 ns at ss_cold, so the fallback is not needed.
    * - 8
      - A NAND SR latch behind a PMOS-input StrongARM loses the decision 0.3 ns after clk falls.
      - moderate
@@ -124,8 +124,8 @@ Cases of the second review
        the co-simulated outputs.
      - The ``flow`` bench prints each output group's clock-to-output delay at the slow, typical
        and fast corners (DAC lines 0.921 ns at slow, within 1.0 ns), and ``make flow`` writes the
-       co-simulation's delay of each supply from them. convert at ss_hot launches the DAC 1.441 ns
-       after the falling edge.
+       co-simulation's delay of each supply from them. convert launches the DAC 1.441 ns after
+       the falling edge at ss_hot and 1.427 ns at ss_cold.
    * - 4
      - Calibration measures the MSB weights against a light LSB segment, so they grow and codes
        saturate at about 0.964 V.

@@ -28,7 +28,7 @@ otherwise. They come from `signoff sim signoff/ligaro.toml BENCH` runs of each b
 corners on the design as committed, and `signoff run` in CI runs the same benches. The convert
 rows were run with the co-simulated controller's delay estimated from the kit's Liberty of each
 corner. The co-simulation now takes the routed delays (see Controller flow below), and with them
-only convert at ss_hot has been run so far. Rows that are not met or not built yet are listed in
+only convert at ss_hot and ss_cold has been run so far. Rows that are not met or not built yet are listed in
 `signoff/pending`.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -64,9 +64,10 @@ only convert at ss_hot has been run so far. Rows that are not met or not built y
 
 The equaliser clears the preamplifier before every decision, so the comparator no longer carries
 the large early decisions into the late ones, and the converter meets its line error at every
-corner. At the slow corners the DAC moves 1.78 ns after the falling clock edge with the Liberty
-estimate of the controller, later than its 1.5 ns budget, and the slower preamplifier leaves the
-late steps less settled, so the codes there move by up to two LSB within the redundancy. The
+corner. At the slow corners the DAC moved 1.78 ns after the falling clock edge with the Liberty
+estimate of the controller, later than its 1.5 ns budget, and the slower preamplifier left the
+late steps less settled, so the codes there moved by up to two LSB within the redundancy. With
+the routed controller's delays the DAC moves within the budget at both slow corners. The
 20 MS/s stretch row (convert_fast at 320 MHz, tt) misses on the merged design with the extracted
 core, at 4.202 LSB in the CI run of commit 4f30fec; it gates nothing.
 
@@ -112,9 +113,10 @@ and the second is static while the controller runs.
 `make flow` also writes `build/flow/ctrl_delay.spice`, the delay that `spice/ctrl_cosim.spice`
 gives every co-simulated output, one figure a supply. It is the latest DAC line at its port
 buffer's input, because the co-simulation has transistor output cells in place of the port
-buffers. With it, convert at ss_hot launches the DAC 1.441 ns after the falling clock edge
-(1.781 ns with the Liberty estimate), with a worst residue of 3.2 LSB at an evaluation edge and
-a line error of 1.8 LSB.
+buffers. With it, convert launches the DAC 1.441 ns after the falling clock edge at ss_hot and
+1.427 ns at ss_cold (1.781 and 1.767 ns with the Liberty estimate), within the 1.5 ns of
+dac_launch. The worst residue at an evaluation edge falls to 3.2 LSB at ss_hot and 5.0 LSB at
+ss_cold, and the line error is 1.8 and 0.015 LSB.
 
 The power bench adds the routed controller from OpenSTA at the typical Liberty, with the
 parasitics of the routed design and a VCD of eight conversion frames. `make activity` makes the
