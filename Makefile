@@ -18,7 +18,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test crossings clean
 
-all: netlists cosim layout convert
+all: netlists cosim layout flow activity convert
 
 netlists: $(NETLISTS)
 
@@ -97,15 +97,62 @@ synth-ctrl: rtl/ligaro_ctrl.sv
 		test -n "$$every" && test "$$every" -le 40
 # end of controller
 
-convert: netlists cosim
+# Controller through the stock OpenROAD flow. The whole flow runs again after any change, because
+# the flow's own make rules do not follow its configuration.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := $(CURDIR)/build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/ligaro_ctrl/base
+FLOW_LOGS := $(FLOW_WORK)/logs/ihp-sg13g2/ligaro_ctrl/base
+FLOW_CORES := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+FLOW_INPUTS := rtl/ligaro_ctrl.sv $(addprefix flow/,config.mk ligaro_ctrl.sdc pins.tcl post_cts.tcl make_tracks.tcl fastroute.tcl)
+FLOW_CORNERS := slow typical fast
+
+.PHONY: flow
+
+flow: build/flow/ctrl_delay.spice
+
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
+	rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	set -o pipefail; start=$$(date +%s); \
+	TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) \
+		NUM_CORES=$(FLOW_CORES) $(FLOW_LOGS)/6_report.log > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -40 $(FLOW_WORK)/flow.log; exit 1; }; \
+	echo "flow took $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores" | tee $(FLOW_WORK)/flow_time.txt
+
+# Each corner in its own session: Liberty, extraction at that corner's RC and the SDC
+build/flow/timing/%.rpt: $(FLOW_RESULTS)/6_final.odb flow/routed_timing.tcl flow/ligaro_ctrl.sdc
+	@mkdir -p build/flow/timing
+	LIGARO_CORNER=$* LIGARO_RESULTS=$(FLOW_RESULTS) LIGARO_OUT=$(CURDIR)/build/flow/timing \
+		openroad -no_init -no_splash -exit flow/routed_timing.tcl > build/flow/timing/$*.log 2>&1 \
+		|| { tail -20 build/flow/timing/$*.log; exit 1; }
+	@test -s $@
+
+build/flow/ctrl_delay.spice: $(FLOW_CORNERS:%=build/flow/timing/%.rpt) measure/flow_delay.tcl measure/flowreport.tcl
+	tclsh measure/flow_delay.tcl build/flow/timing $@
+
+# Activity for the power bench: eight conversion frames of the Icarus testbench, well after reset
+.PHONY: activity
+
+activity: build/power/ctrl_activity.vcd
+
+build/power/ctrl_activity.vvp: tests/ctrl_tb.sv flow/ctrl_activity.sv rtl/ligaro_ctrl.sv
+	@mkdir -p build/power
+	$(call IVERILOG,-s ctrl_tb -s ctrl_activity tests/ctrl_tb.sv flow/ctrl_activity.sv rtl/ligaro_ctrl.sv $(KIT_CELLS_V))
+
+build/power/ctrl_activity.vcd: build/power/ctrl_activity.vvp
+	vvp -n $< +activity=$@ > build/power/ctrl_activity.log
+	@grep -q '^ctrl_activity: 8 frames' build/power/ctrl_activity.log && test -s $@ || { cat build/power/ctrl_activity.log; rm -f $@; exit 1; }
+# end of controller flow
+
+convert: netlists cosim flow
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # One bench at one corner while working: make sim BENCH=sampler CORNER=tt
-sim: netlists cosim
+sim: netlists cosim flow activity
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout check-ctrl
+test: netlists cosim layout flow activity check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
@@ -116,7 +163,7 @@ CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passives_bcs,ff_passives_w
 CROSSING_BENCHES := comparator_hold comparator_recovery startup bootstrap_stress bpdrv dac_step
 JOBS ?= 2
 
-crossings: netlists cosim
+crossings: netlists cosim flow
 	@mkdir -p build/crossings
 	-set -o pipefail; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 		--out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log
