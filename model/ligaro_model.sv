@@ -1,0 +1,175 @@
+// Ligaro controller RTL around the analog macro model, with the stimulus picked by plusargs
+
+`timescale 1ns/1ps
+
+module ligaro_model;
+
+    localparam real CLOCK_NS = 6.25;
+    localparam real FRAME_NS = 16.0 * CLOCK_NS;
+    localparam real FULL_SCALE_UV = 1.0e6;
+    localparam real PI = 3.141592653589793;
+
+    // Tone: 4,013 cycles in 8,192 samples, -1 dBFS
+    localparam int  TONE_SAMPLES = 8192;
+    localparam int  TONE_CYCLES = 4013;
+    localparam real TONE_DBFS = -1.0;
+
+    logic        clk, rst_n, cal_skip;
+    logic        sample, cal_reset, comp_en, comp, valid, cal_done;
+    logic [10:0] dac_p, dac_n;
+    logic [9:0]  data;
+    logic signed [31:0] vin_uv;
+
+    ligaro_ctrl ctrl (.*);
+
+    ligaro_afe afe (
+        .clk      (clk),
+        .sample   (sample),
+        .cal_reset(cal_reset),
+        .comp_en  (comp_en),
+        .dac_p    (dac_p),
+        .dac_n    (dac_n),
+        .vin_uv   (vin_uv),
+        .comp     (comp)
+    );
+
+    initial clk = 1'b0;
+    always #(CLOCK_NS / 2.0) clk = !clk;
+
+    // Input: a function of time, set on both clock edges
+    string mode;
+    real   ramp_from_uv, ramp_to_uv, ramp_ns, level_uv, start_ns;
+
+    function automatic real input_uv(input real at_ns);
+        real elapsed_ns;
+        elapsed_ns = at_ns - start_ns;
+        if (mode == "tone")
+            return FULL_SCALE_UV * (10.0 ** (TONE_DBFS / 20.0))
+                 * $sin(2.0 * PI * TONE_CYCLES * elapsed_ns / (TONE_SAMPLES * FRAME_NS));
+        if (mode == "ramp")
+            return ramp_from_uv + (ramp_to_uv - ramp_from_uv) * elapsed_ns / ramp_ns;
+        return level_uv;
+    endfunction
+
+    always @(clk)
+        vin_uv = $rtoi(input_uv($realtime));
+
+    // Codes
+    int  codes_file;
+    int  code_count;
+
+    task automatic take_codes(input int count);
+        int taken;
+        taken = 0;
+        while (taken < count) begin
+            @(posedge clk);
+            if (valid) begin
+                if (codes_file != 0)
+                    $fwrite(codes_file, "%0d\n", data);
+                taken++;
+            end
+        end
+    endtask
+
+    task automatic skip_frames(input int count);
+        repeat (16 * count) @(posedge clk);
+    endtask
+
+    task automatic print_weights();
+        for (int i = 0; i < 6; i++)
+            $display("stored_w%0d %.4f", i + 2, real'(ctrl.msb_weight[i]) / 16.0);
+`ifdef LIGARO_LSB_WEIGHTS
+        for (int i = 0; i < 5; i++)
+            $display("stored_w%0d %.4f", i + 8, real'(ctrl.lsb_weight[i]) / 16.0);
+`endif
+    endtask
+
+    initial begin
+        string codes_name, levels;
+        int    skip, samples_per_code, position, stop, cycles;
+        real   percent;
+
+        mode = "dc";
+        void'($value$plusargs("mode=%s", mode));
+        skip = 0;
+        void'($value$plusargs("cal_skip=%d", skip));
+        cal_skip = skip != 0;
+        codes_name = "";
+        codes_file = 0;
+        if ($value$plusargs("codes=%s", codes_name)) begin
+            codes_file = $fopen(codes_name, "w");
+            if (codes_file == 0)
+                $fatal(1, "ligaro_model: cannot write %s", codes_name);
+        end
+        level_uv = 0.0;
+        start_ns = 0.0;
+
+        // Reset, then calibration or the cal_skip start
+        rst_n = 1'b1;
+        #(2.0 * CLOCK_NS);
+        rst_n = 1'b0;
+        #(10.0 * CLOCK_NS + 1.0);
+        rst_n = 1'b1;
+        cycles = 0;
+        if (!cal_skip) begin
+            while (!cal_done && cycles < 4000) begin
+                @(posedge clk);
+                cycles++;
+            end
+            if (!cal_done)
+                $display("cal_done never rose within 4000 cycles");
+            else
+                $display("cal_cycles %0d", cycles);
+        end
+        print_weights();
+
+        // Wait for the first codes before the stimulus
+        while (!valid) begin
+            @(posedge clk);
+            cycles++;
+            if (cycles > 8000)
+                $fatal(1, "ligaro_model: no valid code within 8000 cycles");
+        end
+        skip_frames(1);
+
+        if (mode == "tone") begin
+            start_ns = $realtime;
+            skip_frames(3);
+            take_codes(TONE_SAMPLES);
+        end else if (mode == "ramp") begin
+            samples_per_code = 512;
+            void'($value$plusargs("hits=%d", samples_per_code));
+            ramp_from_uv = -1.01 * FULL_SCALE_UV;
+            ramp_to_uv = 1.01 * FULL_SCALE_UV;
+            ramp_ns = 1.01 * 1024.0 * samples_per_code * FRAME_NS;
+            start_ns = $realtime;
+            take_codes($rtoi(ramp_ns / FRAME_NS) - 1);
+        end else if (mode == "dc") begin
+            // One code per level, each a percentage of full scale
+            levels = "-90,-30,30,90";
+            void'($value$plusargs("levels=%s", levels));
+            position = 0;
+            while (position < levels.len()) begin
+                stop = position;
+                while (stop < levels.len() && levels[stop] != ",")
+                    stop++;
+                if ($sscanf(levels.substr(position, stop - 1), "%f", percent) != 1)
+                    $fatal(1, "ligaro_model: garbled level in %s", levels);
+                level_uv = percent / 100.0 * FULL_SCALE_UV;
+                skip_frames(3);
+                @(posedge valid);
+                $display("code %.3f %0d", percent, data);
+                if (codes_file != 0)
+                    $fwrite(codes_file, "%0d\n", data);
+                position = stop + 1;
+            end
+        end else
+            $fatal(1, "ligaro_model: unknown mode %s", mode);
+
+        if (codes_file != 0)
+            $fclose(codes_file);
+        $display("ligaro_model: done at %.0f ns", $realtime);
+        $finish;
+    end
+
+endmodule
