@@ -18,7 +18,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test crossings clean
 
-all: netlists cosim layout convert
+all: netlists cosim layout model convert
 
 netlists: $(NETLISTS)
 
@@ -78,6 +78,22 @@ synth-ctrl: rtl/ligaro_ctrl.sv
 	@grep -E 'DFF|lgcp' build/yosys/ligaro_ctrl.stat
 # end of controller
 
+# Real-number model under Verilator, with our own clock gate in place of the kit's UDP model.
+# The LSB weight registers are printed once the controller has them.
+.PHONY: model
+
+MODEL_SOURCES := model/ligaro_model.sv model/ligaro_afe.sv model/sg13g2_lgcp_1.sv rtl/ligaro_ctrl.sv
+MODEL_DEFINES = $(if $(shell grep -l 'lsb_weight' rtl/ligaro_ctrl.sv),-DLIGARO_LSB_WEIGHTS)
+
+model: build/model/ligaro_model
+
+build/model/ligaro_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --build-jobs 2 -Wno-IMPLICITSTATIC $(MODEL_DEFINES) --top-module ligaro_model \
+		-Mdir build/model/obj -o ../ligaro_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -30 build/model/verilator.log; exit 1; }
+# end of model
+
 convert: netlists cosim
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
@@ -86,7 +102,7 @@ sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout check-ctrl
+test: netlists cosim layout model check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 

@@ -54,21 +54,21 @@ module ligaro_model;
     always @(clk)
         vin_uv = $rtoi(input_uv($realtime));
 
-    // Codes
-    int  codes_file;
-    int  code_count;
-
-    task automatic take_codes(input int count);
-        int taken;
+    // Codes of the next count valid frames, into a file
+    task automatic take_codes(input string name, input int count);
+        int file, taken;
+        file = $fopen(name, "w");
+        if (file == 0)
+            $fatal(1, "ligaro_model: cannot write %s", name);
         taken = 0;
         while (taken < count) begin
             @(posedge clk);
             if (valid) begin
-                if (codes_file != 0)
-                    $fwrite(codes_file, "%0d\n", data);
+                $fwrite(file, "%0d\n", data);
                 taken++;
             end
         end
+        $fclose(file);
     endtask
 
     task automatic skip_frames(input int count);
@@ -84,23 +84,34 @@ module ligaro_model;
 `endif
     endtask
 
-    initial begin
-        string codes_name, levels;
-        int    skip, samples_per_code, position, stop, cycles;
-        real   percent;
+    // One code for each level, in percent of full scale
+    task automatic convert_levels(input string levels);
+        int  position, stop;
+        real percent;
+        position = 0;
+        while (position < levels.len()) begin
+            stop = position;
+            while (stop < levels.len() && levels[stop] != ",")
+                stop++;
+            if ($sscanf(levels.substr(position, stop - 1), "%f", percent) != 1)
+                $fatal(1, "ligaro_model: garbled level in %s", levels);
+            mode = "level";
+            level_uv = percent / 100.0 * FULL_SCALE_UV;
+            skip_frames(3);
+            @(posedge valid);
+            $display("code %.3f %0d", percent, data);
+            position = stop + 1;
+        end
+    endtask
 
-        mode = "dc";
-        void'($value$plusargs("mode=%s", mode));
+    initial begin
+        string tone_name, ramp_name, levels;
+        int    skip, hits, ramp_noise, cycles;
+
         skip = 0;
         void'($value$plusargs("cal_skip=%d", skip));
         cal_skip = skip != 0;
-        codes_name = "";
-        codes_file = 0;
-        if ($value$plusargs("codes=%s", codes_name)) begin
-            codes_file = $fopen(codes_name, "w");
-            if (codes_file == 0)
-                $fatal(1, "ligaro_model: cannot write %s", codes_name);
-        end
+        mode = "level";
         level_uv = 0.0;
         start_ns = 0.0;
 
@@ -116,58 +127,46 @@ module ligaro_model;
                 @(posedge clk);
                 cycles++;
             end
-            if (!cal_done)
-                $display("cal_done never rose within 4000 cycles");
-            else
+            if (cal_done)
                 $display("cal_cycles %0d", cycles);
+            else
+                $display("cal_done never rose within 4000 cycles");
         end
         print_weights();
 
-        // Wait for the first codes before the stimulus
         while (!valid) begin
             @(posedge clk);
             cycles++;
             if (cycles > 8000)
                 $fatal(1, "ligaro_model: no valid code within 8000 cycles");
         end
-        skip_frames(1);
 
-        if (mode == "tone") begin
+        if ($value$plusargs("levels=%s", levels))
+            convert_levels(levels);
+
+        if ($value$plusargs("tone=%s", tone_name)) begin
+            mode = "tone";
             start_ns = $realtime;
             skip_frames(3);
-            take_codes(TONE_SAMPLES);
-        end else if (mode == "ramp") begin
-            samples_per_code = 512;
-            void'($value$plusargs("hits=%d", samples_per_code));
+            take_codes(tone_name, TONE_SAMPLES);
+        end
+
+        // The ramp runs with every noise source off unless +ramp_noise=1
+        if ($value$plusargs("ramp=%s", ramp_name)) begin
+            hits = 512;
+            void'($value$plusargs("hits=%d", hits));
+            ramp_noise = 0;
+            void'($value$plusargs("ramp_noise=%d", ramp_noise));
+            if (ramp_noise == 0)
+                afe.noise_on = 1'b0;
             ramp_from_uv = -1.01 * FULL_SCALE_UV;
             ramp_to_uv = 1.01 * FULL_SCALE_UV;
-            ramp_ns = 1.01 * 1024.0 * samples_per_code * FRAME_NS;
+            ramp_ns = 1.01 * 1024.0 * hits * FRAME_NS;
+            mode = "ramp";
             start_ns = $realtime;
-            take_codes($rtoi(ramp_ns / FRAME_NS) - 1);
-        end else if (mode == "dc") begin
-            // One code per level, each a percentage of full scale
-            levels = "-90,-30,30,90";
-            void'($value$plusargs("levels=%s", levels));
-            position = 0;
-            while (position < levels.len()) begin
-                stop = position;
-                while (stop < levels.len() && levels[stop] != ",")
-                    stop++;
-                if ($sscanf(levels.substr(position, stop - 1), "%f", percent) != 1)
-                    $fatal(1, "ligaro_model: garbled level in %s", levels);
-                level_uv = percent / 100.0 * FULL_SCALE_UV;
-                skip_frames(3);
-                @(posedge valid);
-                $display("code %.3f %0d", percent, data);
-                if (codes_file != 0)
-                    $fwrite(codes_file, "%0d\n", data);
-                position = stop + 1;
-            end
-        end else
-            $fatal(1, "ligaro_model: unknown mode %s", mode);
+            take_codes(ramp_name, $rtoi(ramp_ns / FRAME_NS) - 1);
+        end
 
-        if (codes_file != 0)
-            $fclose(codes_file);
         $display("ligaro_model: done at %.0f ns", $realtime);
         $finish;
     end

@@ -1,0 +1,234 @@
+# Block simulations at one corner and seed, and the model's parameter file made from them
+#
+#   tclsh model/blocks.tcl OUTFILE
+#
+# Run from a command bench: the decks include $SIGNOFF_HEADER and $SIGNOFF_NETLIST and run in
+# folders under $SIGNOFF_DIR, one ngspice at a time. A block that fails or leaves out a figure
+# stops the script with exit status 1.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+namespace eval blocks {
+    variable lsb_v [expr {2.0 / 1024}]
+    variable boltzmann 1.380649e-23
+    variable nominal {240 120 70 40 20 10 5 3 2 1 0.5}
+}
+
+proc blocks::fail {message} {
+    puts stderr "blocks: $message"
+    exit 1
+}
+
+proc blocks::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this from a command bench"
+    }
+    return $::env($name)
+}
+
+# ngspice reads the kit's compiled device models from the run folder's .spiceinit
+proc blocks::spiceinit {folder} {
+    set osdi [file join [environment PDK_ROOT] ihp-sg13g2 libs.tech ngspice osdi]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $osdi $model.osdi]"
+    }
+    close $channel
+}
+
+# A bench deck below the header and the netlist, its title line dropped and $ROOT filled in
+proc blocks::deck {name body folder} {
+    file mkdir $folder
+    spiceinit $folder
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* $name at corner [environment SIGNOFF_CORNER], for the model"
+    puts $channel ".include [environment SIGNOFF_HEADER]"
+    puts $channel ".include [environment SIGNOFF_NETLIST]"
+    puts $channel [string map [list {$ROOT} $::root] $body]
+    close $channel
+}
+
+proc blocks::bench_body {name} {
+    set path [file join $::root benches $name.sp]
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    set newline [string first "\n" $text]
+    return [string range $text [expr {$newline + 1}] end]
+}
+
+# Every "name = number" line of a log
+proc blocks::figures {text} {
+    set figures {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc blocks::run_ngspice {name folder} {
+    set started [clock milliseconds]
+    set status [catch {exec ngspice -b run.sp < /dev/null > run.log 2>@1} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        fail "$name: ngspice failed ($message), see [file join $folder run.log]"
+    }
+    foreach line [split $log "\n"] {
+        if {[regexp {^\s*Error} $line]} {
+            fail "$name: '$line' in [file join $folder run.log]"
+        }
+    }
+    puts [format "blocks: %s took %.1f s" $name $seconds]
+    return $log
+}
+
+# Runs one block's deck in its own folder and returns the figures asked for
+proc blocks::simulate {name wanted {post ""}} {
+    set folder [file join [environment SIGNOFF_DIR] blocks $name]
+    deck $name [bench_body $name] $folder
+    set here [pwd]
+    cd $folder
+    set log [run_ngspice $name $folder]
+    if {$post ne ""} {
+        set saved $::env(SIGNOFF_DIR)
+        set ::env(SIGNOFF_DIR) $folder
+        set status [catch {exec tclsh [file join $::root $post] 2>@1} output]
+        set ::env(SIGNOFF_DIR) $saved
+        if {$status} {
+            cd $here
+            fail "$name: $post failed: $output"
+        }
+        append log "\n$output"
+    }
+    cd $here
+    set figures [figures $log]
+    set result {}
+    foreach figure $wanted {
+        if {![dict exists $figures $figure]} {
+            fail "$name printed no $figure"
+        }
+        dict set result $figure [dict get $figures $figure]
+    }
+    return $result
+}
+
+# Unit capacitor at the corner, and the controller's output delay that the co-simulation uses there
+proc blocks::unit_and_delay {} {
+    set path [file join $::root spice ctrl_cosim.spice]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param ctrl_delay = .*$} $text delay_line]} {
+        fail "no .param ctrl_delay line in $path"
+    }
+    set body "$delay_line
+.csparam ctrl_delay_cs = {ctrl_delay}
+vunit unit 0 dc 0 ac 1
+XCunit unit 0 cap_cmim w=2.5u l=2.5u
+.ac lin 1 1meg 1meg
+.control
+set num_threads=1
+run
+let c_unit_ff = abs(imag(i(vunit)))/(2*pi*1e6)*1e15
+let ctrl_delay_ns = ctrl_delay_cs*1e9
+print c_unit_ff ctrl_delay_ns
+.endc
+.end"
+    set folder [file join [environment SIGNOFF_DIR] blocks unit]
+    deck unit $body $folder
+    set here [pwd]
+    cd $folder
+    set log [run_ngspice unit $folder]
+    cd $here
+    set figures [figures $log]
+    foreach figure {c_unit_ff ctrl_delay_ns} {
+        if {![dict exists $figures $figure]} {
+            fail "unit printed no $figure"
+        }
+    }
+    return $figures
+}
+
+# Parameter file of ligaro_afe from the block figures
+proc blocks::parameters {weights offset noise step hold unit temperature} {
+    variable lsb_v
+    variable boltzmann
+
+    # the LSB segment back on the MSB segment's scale, then the eleven on the input's scale
+    set gain [dict get $weights lsb_segment_gain]
+    set raw {}
+    foreach k {2 3 4 5 6 7 8 9 10 11 12} {
+        set value [dict get $weights w${k}_lsb]
+        lappend raw [expr {$k >= 8 ? $value * $gain : $value}]
+    }
+    set sum [tcl::mathop::+ {*}$raw]
+    set lines {}
+    set k 2
+    foreach value $raw {
+        lappend lines [format "w%d %.5f" $k [expr {512.0 * $value / $sum}]]
+        incr k
+    }
+
+    # comparator_noise reads C2's step as 240 LSB
+    set w2 [expr {512.0 * [lindex $raw 0] / $sum}]
+    set attenuation [expr {[dict get $noise attenuation] * 240.0 / $w2}]
+    lappend lines [format "attenuation %.5f" $attenuation]
+
+    set offset_mv [dict get $offset offset_mv]
+    if {abs($offset_mv) >= 20.0} {
+        fail "comparator_offset gave $offset_mv mV, outside its search"
+    }
+    lappend lines [format "offset_uv %.1f" [expr {$offset_mv * 1e3}]]
+    lappend lines [format "noise_uv %.2f" [dict get $noise input_noise_uv]]
+
+    # switch instant: the exponential's midpoint less tau ln 2, after the controller's delay
+    set tau [dict get $step tau_max_ps]
+    set launch 0.0
+    foreach capacitor {c2 c8} {
+        set start [expr {[dict get $step delay_${capacitor}_ps] - [dict get $step tau_${capacitor}_ps] * log(2.0)}]
+        set launch [expr {max($launch, [dict get $unit ctrl_delay_ns] + $start * 1e-3)}]
+    }
+    lappend lines [format "tau_dac_ps %.2f" $tau]
+    lappend lines [format "launch_ns %.4f" $launch]
+    lappend lines [format "decision_ns %.4f" [dict get $hold decision_ns]]
+
+    # kT/C on each top plate, whose capacitance is the switched units' over the attenuation
+    set top_f [expr {[dict get $unit c_unit_ff] * 1e-15 * $sum / 10.0 / $attenuation}]
+    set kelvin [expr {$temperature + 273.15}]
+    lappend lines [format "kt_c_uv %.2f" [expr {sqrt(2.0 * $boltzmann * $kelvin / $top_f) * 1e6}]]
+    lappend lines "dead_ns 0"
+    return [dict create lines $lines top_ff [expr {$top_f * 1e15}]]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh model/blocks.tcl OUTFILE"
+        exit 2
+    }
+    set outfile [lindex $argv 0]
+    set temperature [blocks::environment SIGNOFF_TEMP]
+
+    set weights [blocks::simulate dac_weights {w2_lsb w3_lsb w4_lsb w5_lsb w6_lsb w7_lsb w8_lsb w9_lsb w10_lsb w11_lsb w12_lsb lsb_segment_gain}]
+    set offset [blocks::simulate comparator_offset {offset_mv}]
+    set noise [blocks::simulate comparator_noise {input_noise_uv attenuation} measure/noise_post.tcl]
+    set step [blocks::simulate dac_step {tau_max_ps tau_c2_ps tau_c8_ps delay_c2_ps delay_c8_ps}]
+    set hold [blocks::simulate comparator_hold {decision_ns}]
+    set unit [blocks::unit_and_delay]
+
+    set result [blocks::parameters $weights $offset $noise $step $hold $unit $temperature]
+    set channel [open $outfile w]
+    puts $channel "# ligaro_afe parameters at corner $env(SIGNOFF_CORNER), seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne {} ? $env(SIGNOFF_SEED) : {none}}], written by model/blocks.tcl"
+    puts $channel [format "# from dac_weights, comparator_offset, comparator_noise, dac_step and comparator_hold; top plate %.1f fF" [dict get $result top_ff]]
+    puts $channel [join [dict get $result lines] "\n"]
+    close $channel
+    puts "blocks: wrote $outfile"
+}
