@@ -15,8 +15,7 @@ namespace eval blocks {
 }
 
 proc blocks::fail {message} {
-    puts stderr "blocks: $message"
-    exit 1
+    error "blocks: $message"
 }
 
 proc blocks::environment {name} {
@@ -65,7 +64,7 @@ proc blocks::figures {text} {
     set figures {}
     foreach line [split $text "\n"] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
+                && [string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite} {
             dict set figures $name $value
         }
     }
@@ -209,26 +208,34 @@ proc blocks::parameters {weights offset noise step hold unit temperature} {
     return [dict create lines $lines top_ff [expr {$top_f * 1e15}]]
 }
 
+proc blocks::main {outfile} {
+    set temperature [environment SIGNOFF_TEMP]
+    set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none"}]
+
+    set weights [simulate dac_weights {w2_lsb w3_lsb w4_lsb w5_lsb w6_lsb w7_lsb w8_lsb w9_lsb w10_lsb w11_lsb w12_lsb lsb_segment_gain}]
+    set offset [simulate comparator_offset {offset_mv}]
+    set noise [simulate comparator_noise {input_noise_uv attenuation} measure/noise_post.tcl]
+    set step [simulate dac_step {tau_max_ps tau_c2_ps tau_c8_ps delay_c2_ps delay_c8_ps}]
+    set hold [simulate comparator_hold {decision_ns}]
+    set unit [unit_and_delay]
+
+    set result [parameters $weights $offset $noise $step $hold $unit $temperature]
+    set channel [open $outfile w]
+    puts $channel "# ligaro_afe parameters at corner [environment SIGNOFF_CORNER], seed $seed, written by model/blocks.tcl"
+    puts $channel [format "# from dac_weights, comparator_offset, comparator_noise, dac_step and comparator_hold; top plate %.1f fF" \
+        [dict get $result top_ff]]
+    puts $channel [join [dict get $result lines] "\n"]
+    close $channel
+}
+
 if {[info script] eq $argv0} {
     if {[llength $argv] != 1} {
         puts stderr "usage: tclsh model/blocks.tcl OUTFILE"
         exit 2
     }
-    set outfile [lindex $argv 0]
-    set temperature [blocks::environment SIGNOFF_TEMP]
-
-    set weights [blocks::simulate dac_weights {w2_lsb w3_lsb w4_lsb w5_lsb w6_lsb w7_lsb w8_lsb w9_lsb w10_lsb w11_lsb w12_lsb lsb_segment_gain}]
-    set offset [blocks::simulate comparator_offset {offset_mv}]
-    set noise [blocks::simulate comparator_noise {input_noise_uv attenuation} measure/noise_post.tcl]
-    set step [blocks::simulate dac_step {tau_max_ps tau_c2_ps tau_c8_ps delay_c2_ps delay_c8_ps}]
-    set hold [blocks::simulate comparator_hold {decision_ns}]
-    set unit [blocks::unit_and_delay]
-
-    set result [blocks::parameters $weights $offset $noise $step $hold $unit $temperature]
-    set channel [open $outfile w]
-    puts $channel "# ligaro_afe parameters at corner $env(SIGNOFF_CORNER), seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne {} ? $env(SIGNOFF_SEED) : {none}}], written by model/blocks.tcl"
-    puts $channel [format "# from dac_weights, comparator_offset, comparator_noise, dac_step and comparator_hold; top plate %.1f fF" [dict get $result top_ff]]
-    puts $channel [join [dict get $result lines] "\n"]
-    close $channel
-    puts "blocks: wrote $outfile"
+    if {[catch {blocks::main [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+    puts "blocks: wrote [lindex $argv 0]"
 }

@@ -1,0 +1,73 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set argv0 none
+source [file join [file dirname [file normalize [info script]]] .. model blocks.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Block figures as the decks print them at tt, nominal weights
+proc block_figures {{gain 1.0} {offset_mv 1.5} {c8_delay_ps 276.74}} {
+    set weights [dict create lsb_segment_gain $gain]
+    foreach k {2 3 4 5 6 7 8 9 10 11 12} weight {240 120 70 40 20 10 5 3 2 1 0.5} {
+        dict set weights w${k}_lsb $weight
+    }
+    return [list $weights [dict create offset_mv $offset_mv] \
+        [dict create input_noise_uv 300.4 attenuation 0.76] \
+        [dict create tau_max_ps 92.716 tau_c2_ps 92.716 tau_c8_ps 55.547 delay_c2_ps 367.62 delay_c8_ps $c8_delay_ps] \
+        [dict create decision_ns 0.81] [dict create c_unit_ff 10.0 ctrl_delay_ns 0.75] 27]
+}
+
+proc parameter {lines name} {
+    foreach line $lines {
+        if {[lindex $line 0] eq $name} {
+            return [lindex $line 1]
+        }
+    }
+    error "no $name"
+}
+
+test blocks-1 "nominal weights go onto the input's scale, where the eleven add up to 512" -body {
+    set lines [dict get [blocks::parameters {*}[block_figures]] lines]
+    list [near [parameter $lines w2] 240.2346 1e-4] [near [parameter $lines w12] 0.50049 1e-5]
+} -result {1 1}
+
+test blocks-2 "the LSB segment is put back on the MSB scale with its gain" -body {
+    set lines [dict get [blocks::parameters {*}[block_figures 0.9]] lines]
+    list [near [parameter $lines w8] 4.51455 1e-4] [near [parameter $lines w7] 10.03233 1e-4]
+} -result {1 1}
+
+test blocks-3 "attenuation, offset and noise" -body {
+    set lines [dict get [blocks::parameters {*}[block_figures]] lines]
+    list [near [parameter $lines attenuation] 0.75926 1e-5] [parameter $lines offset_uv] [parameter $lines noise_uv]
+} -result {1 1500.0 300.40}
+
+test blocks-4 "kT/C of the top plate at 27 C" -body {
+    set result [blocks::parameters {*}[block_figures]]
+    list [near [parameter [dict get $result lines] kt_c_uv] 110.92 0.01] [near [dict get $result top_ff] 673.68 0.01]
+} -result {1 1}
+
+test blocks-5 "the later of the two switch instants sets launch_ns, in either order" -body {
+    list [near [parameter [dict get [blocks::parameters {*}[block_figures]] lines] launch_ns] 1.0534 1e-4] \
+         [near [parameter [dict get [blocks::parameters {*}[block_figures 1.0 1.5 400.0]] lines] launch_ns] 1.1115 1e-4]
+} -result {1 1}
+
+test blocks-6 "a failed offset search, printed as 99 mV, fails" -body {
+    blocks::parameters {*}[block_figures 1.0 99]
+} -returnCodes error -match glob -result "*comparator_offset gave 99 mV*"
+
+test blocks-7 "only number figures are read from a log" -body {
+    set channel [open [file join $cases blocks_log.txt] r]
+    set figures [blocks::figures [read $channel]]
+    close $channel
+    set figures
+} -result {w2_lsb 240.1 tau_max_ps 92.7}
+
+test blocks-8 "a missing environment variable fails" -body {
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+    blocks::environment SIGNOFF_HEADER
+} -returnCodes error -match glob -result "*SIGNOFF_HEADER is not set*"
+
+cleanupTests
