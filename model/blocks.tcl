@@ -36,13 +36,34 @@ proc blocks::spiceinit {folder} {
     close $channel
 }
 
+# The header with the kit's mismatch libraries swapped for their plain ones
+proc blocks::without_mismatch {header} {
+    regsub -all -line {^(\.lib\s+\S+\s+\S+)_mismatch\s*$} $header {\1} plain
+    return $plain
+}
+
+proc blocks::nominal_header {} {
+    set path [file join [environment SIGNOFF_DIR] blocks header_nominal.spice]
+    file mkdir [file dirname $path]
+    set channel [open [environment SIGNOFF_HEADER] r]
+    set header [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [without_mismatch $header]
+    close $channel
+    return $path
+}
+
 # A bench deck below the header and the netlist, its title line dropped and $ROOT filled in
-proc blocks::deck {name body folder} {
+proc blocks::deck {name body folder {header ""}} {
+    if {$header eq ""} {
+        set header [environment SIGNOFF_HEADER]
+    }
     file mkdir $folder
     spiceinit $folder
     set channel [open [file join $folder run.sp] w]
     puts $channel "* $name at corner [environment SIGNOFF_CORNER], for the model"
-    puts $channel ".include [environment SIGNOFF_HEADER]"
+    puts $channel ".include $header"
     puts $channel ".include [environment SIGNOFF_NETLIST]"
     puts $channel [string map [list {$ROOT} $::root] $body]
     close $channel
@@ -91,9 +112,9 @@ proc blocks::run_ngspice {name folder} {
 }
 
 # Runs one block's deck in its own folder and returns the figures asked for
-proc blocks::simulate {name wanted {post ""}} {
+proc blocks::simulate {name wanted {post ""} {header ""}} {
     set folder [file join [environment SIGNOFF_DIR] blocks $name]
-    deck $name [bench_body $name] $folder
+    deck $name [bench_body $name] $folder $header
     set here [pwd]
     cd $folder
     set log [run_ngspice $name $folder]
@@ -196,9 +217,17 @@ proc blocks::parameters {weights offset noise step hold unit temperature} {
         set start [expr {[dict get $step delay_${capacitor}_ps] - [dict get $step tau_${capacitor}_ps] * log(2.0)}]
         set launch [expr {max($launch, [dict get $unit ctrl_delay_ns] + $start * 1e-3)}]
     }
+    # the decision and the DAC move must both fall inside their half of the 6.25 ns cycle
+    set decision [dict get $hold decision_ns]
+    if {$launch <= 0.0 || $launch >= 3.125} {
+        fail [format "the DAC would switch %.3f ns after the falling edge, outside the low phase" $launch]
+    }
+    if {$decision <= 0.0 || $decision >= 3.125 || [dict get $hold hold_errors] != 0} {
+        fail "comparator_hold gave a decision time of $decision ns with [dict get $hold hold_errors] hold errors"
+    }
     lappend lines [format "tau_dac_ps %.2f" $tau]
     lappend lines [format "launch_ns %.4f" $launch]
-    lappend lines [format "decision_ns %.4f" [dict get $hold decision_ns]]
+    lappend lines [format "decision_ns %.4f" $decision]
 
     # kT/C on each top plate, whose capacitance is the switched units' over the attenuation
     set top_f [expr {[dict get $unit c_unit_ff] * 1e-15 * $sum / 10.0 / $attenuation}]
@@ -215,14 +244,17 @@ proc blocks::main {outfile} {
     set weights [simulate dac_weights {w2_lsb w3_lsb w4_lsb w5_lsb w6_lsb w7_lsb w8_lsb w9_lsb w10_lsb w11_lsb w12_lsb lsb_segment_gain}]
     set offset [simulate comparator_offset {offset_mv}]
     set noise [simulate comparator_noise {input_noise_uv attenuation} measure/noise_post.tcl]
-    set step [simulate dac_step {tau_max_ps tau_c2_ps tau_c8_ps delay_c2_ps delay_c8_ps}]
-    set hold [simulate comparator_hold {decision_ns}]
+    # Timing comes from the corner without mismatch: comparator_hold's half-LSB input cannot flip
+    # a comparator with a few mV of offset, and dac_step found no operating point under some seeds.
+    set nominal [nominal_header]
+    set step [simulate dac_step {tau_max_ps tau_c2_ps tau_c8_ps delay_c2_ps delay_c8_ps} "" $nominal]
+    set hold [simulate comparator_hold {decision_ns hold_errors} "" $nominal]
     set unit [unit_and_delay]
 
     set result [parameters $weights $offset $noise $step $hold $unit $temperature]
     set channel [open $outfile w]
     puts $channel "# ligaro_afe parameters at corner [environment SIGNOFF_CORNER], seed $seed, written by model/blocks.tcl"
-    puts $channel [format "# from dac_weights, comparator_offset, comparator_noise, dac_step and comparator_hold; top plate %.1f fF" \
+    puts $channel [format "# from dac_weights, comparator_offset, comparator_noise, and without mismatch dac_step and comparator_hold; top plate %.1f fF" \
         [dict get $result top_ff]]
     puts $channel [join [dict get $result lines] "\n"]
     close $channel

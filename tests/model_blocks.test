@@ -9,7 +9,7 @@ proc near {value expected tolerance} {
 }
 
 # Block figures as the decks print them at tt, nominal weights
-proc block_figures {{gain 1.0} {offset_mv 1.5} {c8_delay_ps 276.74}} {
+proc block_figures {{gain 1.0} {offset_mv 1.5} {c8_delay_ps 276.74} {decision_ns 0.81}} {
     set weights [dict create lsb_segment_gain $gain]
     foreach k {2 3 4 5 6 7 8 9 10 11 12} weight {240 120 70 40 20 10 5 3 2 1 0.5} {
         dict set weights w${k}_lsb $weight
@@ -17,7 +17,7 @@ proc block_figures {{gain 1.0} {offset_mv 1.5} {c8_delay_ps 276.74}} {
     return [list $weights [dict create offset_mv $offset_mv] \
         [dict create input_noise_uv 300.4 attenuation 0.76] \
         [dict create tau_max_ps 92.716 tau_c2_ps 92.716 tau_c8_ps 55.547 delay_c2_ps 367.62 delay_c8_ps $c8_delay_ps] \
-        [dict create decision_ns 0.81] [dict create c_unit_ff 10.0 ctrl_delay_ns 0.75] 27]
+        [dict create decision_ns $decision_ns hold_errors 0] [dict create c_unit_ff 10.0 ctrl_delay_ns 0.75] 27]
 }
 
 proc parameter {lines name} {
@@ -57,6 +57,14 @@ test blocks-5 "the later of the two switch instants sets launch_ns, in either or
 test blocks-6 "a failed offset search, printed as 99 mV, fails" -body {
     blocks::parameters {*}[block_figures 1.0 99]
 } -returnCodes error -match glob -result "*comparator_offset gave 99 mV*"
+
+test blocks-9 "a decision time past the high phase, as a failed measure prints it, fails" -body {
+    blocks::parameters {*}[block_figures 1.0 1.5 276.74 999999980.58]
+} -returnCodes error -match glob -result "*decision time of 999999980.58 ns*"
+
+test blocks-10 "mismatch libraries give way to the plain ones, other lines stay" -body {
+    blocks::without_mismatch ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=6"
+} -result ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerDIO.lib dio_tt\n.option seed=6"
 
 test blocks-7 "only number figures are read from a log" -body {
     set channel [open [file join $cases blocks_log.txt] r]
