@@ -376,3 +376,32 @@ LSB segment light against the MSB segment (open)
    which calibration does not measure. The bridge node's 15 fF of wiring and the junctions of its
    reset switches load the node. The bench scales each segment by its own sum, so its weight
    errors show mismatch only, and prints the segment's gain apart.
+
+Model
+-----
+
+Figures below come from the real-number model (``doc/model.rst``) with its parameters from the
+block simulations of the ``model`` bench on the extracted array.
+
+Uncalibrated weights cost 0.5 bit
+   With the controller's nominal weights (the calibration sequence is not built yet) the model
+   gives ENOB 9.03 bits at tt (``signoff sim signoff/ligaro.toml model --corner tt``). The same
+   parameters give 9.19 bits with the noise off and 9.51 bits with ideal weights and the noise
+   on, so the weights cost about half a bit. The LSB segment is 4.2 % light
+   (``lsb_segment_gain`` 0.958, C8 4.79 LSB against 5) and the extracted MSB weights sit up to
+   0.23 LSB from nominal on the 511.5 scale. Calibration must therefore scale the LSB segment as
+   well as measure C2 to C7.
+
+Model bench decided nothing under mismatch
+   In five of eight mismatch seeds at tt every code was 1023. comparator_hold drives half an LSB,
+   which cannot flip a comparator with several mV of offset, so its failed measure printed a
+   decision time of 1e9 ns, and the model's comparator output never changed. In one more seed
+   dac_step found no operating point. Both timing benches now run on the corner's header without
+   the mismatch libraries, and ``model/blocks.tcl`` refuses a decision or launch time outside
+   its half of the cycle. The first run also lacked refgen in the bench's cell list, which
+   dac_step needs.
+
+Parameter lines read as garbled in Verilator
+   Verilator's ``$sscanf`` returns -1 when the format asks for more fields than a line holds,
+   where Icarus returns the count matched. The parameter reader now asks for two fields and
+   counts the words of the line itself, so both simulators refuse a third field alike.
