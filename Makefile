@@ -92,6 +92,16 @@ build/model/ligaro_model: $(MODEL_SOURCES)
 	verilator --binary --timing -O2 --build-jobs 2 -Wno-IMPLICITSTATIC $(MODEL_DEFINES) --top-module ligaro_model \
 		-Mdir build/model/obj -o ../ligaro_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
 		|| { tail -30 build/model/verilator.log; exit 1; }
+
+# Known answers of the macro model in Icarus
+.PHONY: check-afe
+
+build/model/afe_tb.vvp: tests/afe_tb.sv model/ligaro_afe.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s afe_tb -o $@ $^
+
+check-afe: build/model/afe_tb.vvp
+	vvp -n $< +afe=tests/cases/afe_known.txt
 # end of model
 
 convert: netlists cosim
@@ -102,7 +112,7 @@ sim: netlists cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout model check-ctrl
+test: netlists cosim layout model check-afe check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
