@@ -405,3 +405,11 @@ Parameter lines read as garbled in Verilator
    Verilator's ``$sscanf`` returns -1 when the format asks for more fields than a line holds,
    where Icarus returns the count matched. The parameter reader now asks for two fields and
    counts the words of the line itself, so both simulators refuse a third field alike.
+
+Full-scale ends one code short after scaling to 511.5
+   Charge conservation makes the true weights on the input's scale add up to 512, because the
+   input is sampled on the same capacitors that the DAC switches. Weights scaled to add up to
+   511.5 give the converter a gain of 511.5 / 512, so an input at -99.9 % of full scale converts
+   to code 1 and +99.9 % to 1022 in the model with ideal weights and no noise (codes 0 and 1023
+   need -99.95 % and +99.95 %). The model bench prints both codes (``code_minus_999``,
+   ``code_plus_999``) for the calibration to be judged against.

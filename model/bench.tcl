@@ -51,7 +51,7 @@ if {[catch {exec tclsh [file join $root model blocks.tcl] $parameters >@stdout 2
 set tone [file join $folder tone.txt]
 set ramp [file join $folder ramp.txt]
 set started [clock milliseconds]
-if {[catch {exec $binary +afe=$parameters +afe_seed=$seed +tone=$tone +ramp=$ramp 2>@1} log]} {
+if {[catch {exec $binary +afe=$parameters +afe_seed=$seed +levels=-99.9,99.9 +tone=$tone +ramp=$ramp 2>@1} log]} {
     fail "the model stopped: $log"
 }
 set model_seconds [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -68,6 +68,9 @@ foreach line [split $log "\n"] {
     }
     if {[regexp {^stored_w(\d+) (\S+)$} $line -> k value]} {
         dict set stored $k $value
+    }
+    if {[regexp {^code (-?)99\.900 (\d+)$} $line -> sign code]} {
+        puts "code_[expr {$sign eq "-" ? "minus" : "plus"}]_999 = $code"
     }
 }
 
