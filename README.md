@@ -155,6 +155,29 @@ cycles for the comparator bias and then converts with the nominal weights, keepi
 The rules that the calibration must follow when it is built are kept with the other open items
 in `signoff/pending` and in the design review.
 
+## Real-number model
+
+A real-number SystemVerilog model of the analog macro (`model/ligaro_afe.sv`) runs with the
+controller RTL under Verilator, for calibration and the records too long for transistors: an
+8,192-point tone at 4.9 MHz and -1 dBFS for ENOB, and a ramp with 512 hits a code for DNL and
+missing codes. The `model` bench takes its weights, attenuation, comparator offset and noise, DAC
+time constant and timing from the block decks at the same corner and seed, on the extracted
+array. `doc/model.rst` gives its equations, parameters and plusargs.
+
+The calibration sequence is not built yet, so the bench stops with cal_done low and the rows stay
+pending. These figures come from the model with the controller's nominal weights, in the runs of
+`signoff sim signoff/ligaro.toml model` at tt (no mismatch and seeds 1 and 2) and at ss_hot:
+
+| figure (model) | limit | tt | tt seed 1 | tt seed 2 | ss_hot |
+|---|---|---|---|---|---|
+| ENOB at -1 dBFS, no full-scale correction | at least 9.2 bits after calibration | 9.03 | 8.97 | 9.01 | 9.00 |
+| largest DNL, ramp with noise off | at most 0.6 LSB | 0.44 | 0.48 | 0.55 | 0.41 |
+| missing codes | 0 | 0 | 0 | 0 | 0 |
+| largest stored-minus-true weight error, C2 to C7 | | -0.23 LSB (C2) | -0.26 LSB (C2) | -0.21 LSB (C4) | -0.21 LSB (C2) |
+
+With the same tt parameters and ideal weights the model gives 9.51 bits, so the nominal weights
+cost about half a bit, mostly because the LSB segment is 4.2 % light.
+
 ## Files
 
 | folder | contents |
@@ -163,7 +186,8 @@ in `signoff/pending` and in the design review.
 | spice/ | comparator.spice and ligaro_analog.spice above the leaves, and ctrl_cosim.spice, the co-simulated controller with its input and output cells |
 | rtl/ | the controller and its co-simulation wrapper |
 | benches/ | ngspice decks of the sign-off benches |
-| measure/ | Tcl measurements that the benches' post scripts use |
+| measure/ | Tcl measurements that the benches' post scripts and the model bench use |
+| model/ | the real-number model of the analog macro, its Verilator harness, and the model bench's scripts |
 | tests/ | tcltest suites, the controller's Icarus testbench, test inputs in tests/cases and planted faults in tests/faults |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | layout/ | the Magic script that draws the DAC core |
@@ -176,7 +200,8 @@ Two commands, from the project root on a machine with the tools below:
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells, draws the DAC core, builds the controller's co-simulation, and converts the four DC inputs at tt, printing each code and the line error |
-| `make test` | runs the tcltest suites and the controller's Icarus testbench, then `signoff run` on signoff/cdac.toml and signoff/ligaro.toml |
+| `make test` | builds the model, runs the tcltest suites, the model's and the controller's Icarus testbenches, then `signoff run` on signoff/cdac.toml and signoff/ligaro.toml |
+| `make model` | builds the real-number model with the controller RTL under Verilator (build/model/ligaro_model) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges, outside CI (see doc/crossings.rst) |
 
 `make sim BENCH=sampler CORNER=ss_hot` runs one bench at one corner while working.
@@ -187,6 +212,6 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 every corner and holds each figure to the specification's limits. Only a last line of
 `SIGNOFF PASS` is signed off. Today the run ends `SIGNOFF OPEN`, because the items in
 `signoff/pending` are not met or not built yet. It also needs ngspice 45 with its d_cosim and
-Icarus bridge, Icarus Verilog, xschem, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under
+Icarus bridge, Icarus Verilog, Verilator 5, xschem, Yosys, Tcl 8.6 with tcltest, and the IHP SG13G2 kit under
 `$PDK_ROOT`. `.ci/run` installs the Debian packages it uses and stops with a message when one of
 the tools is missing.
