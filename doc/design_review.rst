@@ -50,14 +50,19 @@ Findings of the first review
      - serious
      - Half-LSB search resolution, windowed searches, the last comparison repeated on the held
        residue, most repetitions on C7 and C6.
-     - Not built yet: the model and the calibration sequence are pending, with the noise-free
-       model case of a residue 0.25 LSB from a threshold.
+     - The ``model`` bench prints stored minus true weights of C2 to C7
+       (``weight_error_c2_lsb`` and so on), and ``tests/cases/afe_c7_near_threshold.txt`` is the
+       noise-free model case with C7's residue 0.25 LSB above a threshold. The calibration
+       sequence is not built yet (pending), so the bench stops with cal_done low.
    * - 5
      - Rounding calibrated weights to a 1 LSB grid makes codes 511 and 512 up to 1.45 LSB wide.
      - serious
      - Redundancy vector resolving half an LSB (240 ... 1, 1/2), rounded only at the output.
      - The controller computes the code from weights with four fractional bits. The model ramp
-       over 8 seeds is not built yet (pending).
+       runs with the noise off and prints the largest DNL at the thresholds of each MSB
+       capacitor (``dnl_c2_lsb`` to ``dnl_c7_lsb``). With the nominal weights it reads at most
+       0.55 LSB at tt over no mismatch and seeds 1 and 2 (model); the 8-seed run after
+       calibration is pending.
    * - 6
      - Calibration starting 800 ns after reset, before the bias has started, stores W7 as 19
        instead of 12.
@@ -109,7 +114,8 @@ Cases of the second review
        clip on a part with a few LSB of offset and store W7 too high.
      - The model takes each seed's comparator offset from the block simulation, and every
        calibration window covers the residue plus that offset in both signs.
-     - Not built yet (model, calibration), pending.
+     - The model reads ``offset_uv`` from comparator_offset at each corner and seed (-5.7 mV on
+       the top plates for tt seed 1). The calibration sequence is not built yet, pending.
    * - 2
      - No bench runs calibration on transistors, and nothing orders cal_reset against the
        capacitor flip, so the residue could drain into vcal.
@@ -129,7 +135,9 @@ Cases of the second review
        saturate at about 0.964 V.
      - After calibration every weight, the LSB segment's included, is scaled so that the
        weights add up to 511.5, and the model checks calibrated codes near both ends.
-     - Not built yet (calibration, model), pending.
+     - The model bench prints the codes at -99.9 and +99.9 % of full scale. With weights
+       scaled to 511.5 they read 1 and 1022 in the model with ideal weights, because the true
+       weights add up to 512 (Design notes, Model). The calibration is not built yet, pending.
    * - 5
      - Benches use the schematic DAC with an estimated bridge wire load while the acceptance
        depends on the extracted one.
@@ -138,7 +146,7 @@ Cases of the second review
      - ``signoff/cdac.toml``: DRC, LVS and the ``dac`` bench on the extracted core at every
        corner (row ``dac_linearity``, with the weights, the LSB segment's redundancy and the
        wiring printed). Every bench of ``signoff/ligaro.toml`` simulates the extracted core. The
-       model's block simulations are not built yet, pending.
+       model's block simulations run on the extracted core too.
 
 Findings of the review of the first cut
 ---------------------------------------
