@@ -18,7 +18,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test crossings clean
 
-all: netlists cosim layout flow activity convert
+all: netlists cosim layout model flow activity convert
 
 netlists: $(NETLISTS)
 
@@ -144,7 +144,35 @@ build/power/ctrl_activity.vcd: build/power/ctrl_activity.vvp
 	@grep -q '^ctrl_activity: 8 frames' build/power/ctrl_activity.log && test -s $@ || { cat build/power/ctrl_activity.log; rm -f $@; exit 1; }
 # end of controller flow
 
-convert: netlists cosim flow
+
+# Real-number model under Verilator, with our own clock gate in place of the kit's UDP model.
+# The LSB weight registers are printed once the controller has them.
+.PHONY: model
+
+MODEL_SOURCES := model/ligaro_model.sv model/ligaro_afe.sv model/sg13g2_lgcp_1.sv rtl/ligaro_ctrl.sv
+MODEL_DEFINES = $(if $(shell grep -l 'lsb_weight' rtl/ligaro_ctrl.sv),-DLIGARO_LSB_WEIGHTS)
+
+model: build/model/ligaro_model
+
+build/model/ligaro_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -O2 --build-jobs 2 -Wno-IMPLICITSTATIC $(MODEL_DEFINES) --top-module ligaro_model \
+		-Mdir build/model/obj -o ../ligaro_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { tail -30 build/model/verilator.log; exit 1; }
+
+# Known answers of the macro model in Icarus
+.PHONY: check-afe
+
+build/model/afe_tb.vvp: tests/afe_tb.sv model/ligaro_afe.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s afe_tb -o $@ $^
+
+check-afe: build/model/afe_tb.vvp
+	vvp -n $< +afe=tests/cases/afe_known.txt
+# end of model
+
+
+convert: netlists cosim model flow
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # One bench at one corner while working: make sim BENCH=sampler CORNER=tt
@@ -152,7 +180,7 @@ sim: netlists cosim flow activity
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout flow activity check-ctrl
+test: netlists cosim layout model check-afe flow activity check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 

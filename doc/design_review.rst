@@ -56,12 +56,18 @@ Findings of the first review
        0.2 LSB of the model's. Its noise-free case, with every residue 0.25 LSB from a threshold,
        must store the weights exactly. ``make cal-study`` gives 0.036 to 0.046 LSB rms over 100
        draws. The model's ENOB and DNL rows are the model's own (pending there).
+       The ``model`` bench prints stored minus true weights of C2 to C7 (``weight_error_c2_lsb``
+       and so on) at every corner and seed, and ``tests/cases/afe_c7_near_threshold.txt`` is a
+       noise-free model case with C7 off its nominal weight.
    * - 5
      - Rounding calibrated weights to a 1 LSB grid makes codes 511 and 512 up to 1.45 LSB wide.
      - serious
      - Redundancy vector resolving half an LSB (240 ... 1, 1/2), rounded only at the output.
      - The controller computes the code from weights with four fractional bits. The model ramp
-       over 8 seeds is not built yet (pending).
+       runs with the noise off and prints the largest DNL at the thresholds of each MSB
+       capacitor (``dnl_c2_lsb`` to ``dnl_c7_lsb``). With the nominal weights it reads at most
+       0.55 LSB at tt over no mismatch and seeds 1 and 2 (model); the 8-seed run after
+       calibration is pending.
    * - 6
      - Calibration starting 800 ns after reset, before the bias has started, stores W7 as 19
        instead of 12.
@@ -116,6 +122,7 @@ Cases of the second review
      - Every window is plus and minus 11.75 LSB. The ``logic`` bench calibrates with offsets of
        up to 6 mV of both signs in its draws and with plus and minus 10.5 mV at an attenuation of
        0.68 (7.9 LSB), and the planted fault that starts the search at C9 fails those two cases.
+       The model reads ``offset_uv`` from comparator_offset at each corner and seed.
    * - 2
      - No bench runs calibration on transistors, and nothing orders cal_reset against the
        capacitor flip, so the residue could drain into vcal.
@@ -141,6 +148,8 @@ Cases of the second review
      - The controller scales all eleven weights to 511.5 LSB. The ``logic`` bench calibrates a
        model with a LSB segment 5 % light and no offset, and plus and minus 99.9 % of full scale
        must give codes 1023 and 0.
+       The ``model`` bench prints the codes at -99.9 and +99.9 % of full scale after calibration
+       at every corner (Design notes, Model).
    * - 5
      - Benches use the schematic DAC with an estimated bridge wire load while the acceptance
        depends on the extracted one.
@@ -149,7 +158,7 @@ Cases of the second review
      - ``signoff/cdac.toml``: DRC, LVS and the ``dac`` bench on the extracted core at every
        corner (row ``dac_linearity``, with the weights, the LSB segment's redundancy and the
        wiring printed). Every bench of ``signoff/ligaro.toml`` simulates the extracted core. The
-       model's block simulations are not built yet, pending.
+       model's block simulations run on the extracted core too.
 
 Findings of the review of the first cut
 ---------------------------------------
