@@ -78,7 +78,7 @@ comments. A missing file, an unknown name, a garbled line or a missing parameter
    * - launch_ns
      - ns
      - Switch instant after the falling edge: the co-simulated controller's output delay at the
-       corner (``spice/ctrl_cosim.spice``) plus the later of C2's and C8's bit-to-plate delay in
+       corner (the routed delays that ``make flow`` writes into ``build/flow/ctrl_delay.spice``) plus the later of C2's and C8's bit-to-plate delay in
        ``dac_step``, less tau ln 2 because that delay is taken at the step's midpoint.
    * - decision_ns
      - ns

@@ -65,8 +65,31 @@ proc blocks::deck {name body folder {header ""}} {
     puts $channel "* $name at corner [environment SIGNOFF_CORNER], for the model"
     puts $channel ".include $header"
     puts $channel ".include [environment SIGNOFF_NETLIST]"
-    puts $channel [string map [list {$ROOT} $::root] $body]
+    puts $channel [inline $body]
     close $channel
+}
+
+# $ROOT filled in, and each .include under $ROOT replaced by its file, because ngspice would not
+# fill $ROOT into the paths of nested includes
+proc blocks::inline {body {depth 0}} {
+    if {$depth > 8} {
+        fail "includes nested deeper than 8"
+    }
+    set lines {}
+    foreach line [split $body "\n"] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> relative]} {
+            set path [file join $::root $relative]
+            if {[catch {open $path r} channel]} {
+                fail "cannot read $path"
+            }
+            set text [read $channel]
+            close $channel
+            lappend lines "* from $relative" [inline $text [expr {$depth + 1}]]
+        } else {
+            lappend lines [string map [list {$ROOT} $::root] $line]
+        }
+    }
+    return [join $lines "\n"]
 }
 
 proc blocks::bench_body {name} {
@@ -143,8 +166,10 @@ proc blocks::simulate {name wanted {post ""} {header ""}} {
 
 # Unit capacitor at the corner, and the controller's output delay that the co-simulation uses there
 proc blocks::unit_and_delay {} {
-    set path [file join $::root spice ctrl_cosim.spice]
-    set channel [open $path r]
+    set path [file join $::root build flow ctrl_delay.spice]
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path; run make flow"
+    }
     set text [read $channel]
     close $channel
     if {![regexp -line {^\.param ctrl_delay = .*$} $text delay_line]} {

@@ -38,7 +38,7 @@ module ligaro_ctrl (
     localparam int          FINAL_DECISION_WEIGHT = 2;
     localparam int          FINISH = 6;
     localparam int          DIVIDE_STEPS = 16;
-    localparam int          SCALE_LAST_STEP = DIVIDE_STEPS + 11;
+    localparam int          MULTIPLY_STEPS = 13;
 
     typedef enum logic [2:0] {
         WAIT_BIAS,
@@ -74,6 +74,8 @@ module ligaro_ctrl (
     logic       side;
     logic [2:0] target;
     logic [4:0] scale_step;
+    logic [3:0] scaled, multiply_step;
+    logic       multiplying, scale_end;
     logic       shot_end, target_end, first_shot;
     logic [3:0] last_shot;
 
@@ -95,7 +97,7 @@ module ligaro_ctrl (
                 if (target == 3'(FINISH) && step == 4'd1)
                     state_next = SCALE;
             SCALE:
-                if (scale_step == 5'(SCALE_LAST_STEP))
+                if (scale_end)
                     state_next = FIRST_FRAME;
             FIRST_FRAME:
                 if (cycle == 4'd14)
@@ -128,6 +130,8 @@ module ligaro_ctrl (
             side       <= 1'b0;
             target     <= '0;
             scale_step <= '0;
+            scaled     <= '0;
+            multiply_step <= '0;
             cal_done   <= 1'b0;
         end else begin
             state <= state_next;
@@ -145,8 +149,13 @@ module ligaro_ctrl (
                 end
             end
 
-            if (state == SCALE)
+            if (state == SCALE && !multiplying)
                 scale_step <= scale_step + 5'd1;
+            if (multiplying) begin
+                multiply_step <= multiply_step == 4'(MULTIPLY_STEPS) ? 4'd0 : multiply_step + 4'd1;
+                if (multiply_step == 4'(MULTIPLY_STEPS))
+                    scaled <= scaled + 4'd1;
+            end
             if (state == SCALE && state_next == FIRST_FRAME)
                 cal_done <= 1'b1;
         end
@@ -266,10 +275,11 @@ module ligaro_ctrl (
         end
     end
 
-    // Residue of each shot in 1/16 LSB and in the residue's sign: the LSB search, added once the
-    // search is done, and the two final decisions, each a step after it is taken. The second
-    // final decision arrives in step 0 of the next shot, whose side is the other one.
-    logic signed [14:0] residue_sum, search_sum, residue_mean, decision_step;
+    // Residue of each shot in 1/16 LSB and in the residue's sign: the two final decisions, each a
+    // step after it is taken, and the LSB search. The search is held at the end of the shot and
+    // added in step 0 of the next one with the second final decision, whose shot is on the other
+    // side. Added straight from the falling-edge DAC registers it missed setup by 2.6 ns at slow.
+    logic signed [14:0] residue_sum, search_sum, search_held, residue_mean, decision_step;
     logic               decision_high;
 
     always_comb begin
@@ -282,17 +292,19 @@ module ligaro_ctrl (
     assign decision_step = decision_high ? 15'sd2 : -15'sd2;
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
-        if (!reset_n)
+        if (!reset_n) begin
             residue_sum <= '0;
-        else if (measuring) begin
+            search_held <= '0;
+        end else if (measuring) begin
             if (step == 4'd0 && !(target == 3'd0 && first_shot))
-                residue_sum <= residue_sum + decision_step;
+                residue_sum <= residue_sum + decision_step + search_held;
             else if (step == 4'd1 && first_shot)
                 residue_sum <= '0;
-            else if (step == 4'd8)
-                residue_sum <= residue_sum + (side ? -search_sum : search_sum);
             else if (step == 4'(SHOT_LAST_STEP))
                 residue_sum <= residue_sum + decision_step;
+
+            if (step == 4'(SHOT_LAST_STEP))
+                search_held <= side ? -search_sum : search_sum;
         end
     end
 
@@ -324,14 +336,15 @@ module ligaro_ctrl (
     assign measured_weight = $signed({1'b0, below_sum}) - residue_mean;
 
     // Scaling to 511.5 LSB: the excess over 511.5 is divided by the sum, bit by bit, and then
-    // every weight loses its share, W' = W - W * excess / sum, one weight a cycle.
-    logic [15:0]        weight_total;
+    // every weight loses its share, W' = W - W * excess / sum. The product takes 13 shift-and-add
+    // cycles a weight and is written in the 14th, because a whole multiplier in one cycle missed
+    // setup at the slow corner by about 4 ns.
+    logic [15:0]        weight_total, total_held;
     logic signed [16:0] excess;
     logic               excess_negative;
     logic [15:0]        remainder, remainder_doubled;
     logic [12:0]        quotient;
     logic               quotient_bit;
-    logic [3:0]         scaled;
     logic [12:0]        scaled_weight;
     logic [25:0]        product;
     logic [12:0]        correction;
@@ -345,30 +358,41 @@ module ligaro_ctrl (
 
     assign excess = $signed({1'b0, weight_total}) - 17'sd8184;
     assign remainder_doubled = remainder << 1;
-    assign quotient_bit = remainder_doubled >= weight_total;
+    assign quotient_bit = remainder_doubled >= total_held;
+    assign multiplying = state == SCALE && scale_step > 5'(DIVIDE_STEPS);
+    assign scale_end = multiplying && scaled == 4'd10 && multiply_step == 4'(MULTIPLY_STEPS);
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
         if (!reset_n) begin
             excess_negative <= 1'b0;
+            total_held      <= '0;
             remainder       <= '0;
             quotient        <= '0;
         end else if (state == SCALE) begin
             if (scale_step == 5'd0) begin
                 excess_negative <= excess < 0;
+                total_held <= weight_total;
                 remainder <= excess < 0 ? 16'(-excess) : 16'(excess);
                 quotient <= '0;
             end else if (scale_step <= 5'(DIVIDE_STEPS)) begin
-                remainder <= quotient_bit ? remainder_doubled - weight_total : remainder_doubled;
+                remainder <= quotient_bit ? remainder_doubled - total_held : remainder_doubled;
                 // A sum more than an eighth off is scaled by an eighth, rather than wrapped
                 quotient <= quotient[12] ? 13'h1fff : {quotient[11:0], quotient_bit};
             end
         end
     end
 
-    assign scaled = 4'(scale_step - 5'(DIVIDE_STEPS + 1));
     assign scaled_weight = scaled < 4'd6 ? msb_weight[scaled[2:0]]
                          : scaled < 4'd11 ? 13'(lsb_weight[3'(scaled - 4'd6)]) : 13'd0;
-    assign product = scaled_weight * quotient;
+
+    // quotient bits from the top, one a cycle; the write in the last step takes the finished product
+    always_ff @(posedge sequencer_clk or negedge reset_n) begin
+        if (!reset_n)
+            product <= '0;
+        else if (multiplying && multiply_step < 4'(MULTIPLY_STEPS))
+            product <= (multiply_step == 4'd0 ? 26'd0 : product << 1)
+                     + (quotient[4'd12 - multiply_step] ? 26'(scaled_weight) : 26'd0);
+    end
     assign correction = 13'((product + 26'd32768) >> 16);
     assign corrected = excess_negative ? $signed({2'b0, scaled_weight}) + $signed({2'b0, correction})
                                        : $signed({2'b0, scaled_weight}) - $signed({2'b0, correction});
@@ -382,7 +406,7 @@ module ligaro_ctrl (
             weight_write  = 1'b1;
             weight_select = 4'(3'd5 - finished);
             weight_value  = measured_weight < 0 ? 13'd0 : measured_weight > 16'sd8191 ? 13'h1fff : 13'(measured_weight);
-        end else if (state == SCALE && scale_step > 5'(DIVIDE_STEPS)) begin
+        end else if (multiplying && multiply_step == 4'(MULTIPLY_STEPS)) begin
             weight_write  = 1'b1;
             weight_select = scaled;
             weight_value  = corrected < 0 ? 13'd0 : corrected > 15'sd8191 ? 13'h1fff : 13'(corrected);
