@@ -251,6 +251,16 @@ Neighbouring seeds gave the same draw
    a row. ``tests/cases/ctrl_draws.tcl`` now uses its own xorshift64 and drops its first 20
    values after seeding.
 
+Calibration paths missed setup in the flow
+   The first run of ``make flow`` with the calibration missed setup by 4.2 ns at the slow corner
+   with the 5 % derate, on the weight registers. The scaling multiplied a weight by the quotient
+   in one cycle (13 by 13 bits, behind an eleven-way select). It now builds the product by shift
+   and add over 13 cycles a weight and writes it in the 14th, and the divider works on a held copy
+   of the sum. The next run missed by 2.6 ns on the residue accumulator, which added the LSB
+   search straight from the falling-edge DAC registers, half a cycle earlier. The search is now
+   held at the end of the shot and added with the second final decision. Calibration takes 1,903
+   cycles instead of 1,760 (logic bench), within the 2,000 allowed.
+
 Comparator
 ----------
 
