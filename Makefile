@@ -45,6 +45,16 @@ doc/cdac_layout.png: doc/cdac_layout.py build/layout/cdac.gds
 	$(PYTHON_EXE) doc/cdac_layout.py build/layout/cdac.gds $@
 # end of drawn DAC core
 
+# Datasheet plots and table from a sign-off run's records, outside CI. The plots need a Python with
+# matplotlib and NumPy: make datasheet SPEC=build/signoff/ligaro/spec RUN="CI run of commit abc1234"
+SPEC ?= build/signoff/ligaro/spec
+PLOT_PYTHON ?= python3
+.PHONY: datasheet
+
+datasheet:
+	$(PLOT_PYTHON) doc/plots.py $(SPEC) doc
+	tclsh doc/datasheet_table.tcl $(SPEC)/values.csv "$(RUN)" > doc/datasheet_table.rst
+
 # controller
 RTL := rtl/ligaro_ctrl.sv rtl/ligaro_ctrl_cosim.sv
 KIT_CELLS_V := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v

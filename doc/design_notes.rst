@@ -258,8 +258,13 @@ Calibration paths missed setup in the flow
    and add over 13 cycles a weight and writes it in the 14th, and the divider works on a held copy
    of the sum. The next run missed by 2.6 ns on the residue accumulator, which added the LSB
    search straight from the falling-edge DAC registers, half a cycle earlier. The search is now
-   held at the end of the shot and added with the second final decision. Calibration takes 1,903
-   cycles instead of 1,760 (logic bench), within the 2,000 allowed.
+   held at the end of the shot and added with the second final decision. A third run missed by
+   1.7 ns on the measured weight, whose sum of up to eight weights was taken in the write cycle,
+   and by 2.1 ns from the weights to the code. The search is now added decision by decision from
+   the decision register, the sums below each weight and the total are taken one and two cycles
+   ahead, and the code, which has four cycles from the copied decisions to the output register,
+   has a four-cycle path in the constraints. Calibration takes 1,904 cycles instead of 1,760
+   (logic bench), within the 2,000 allowed.
 
 Comparator
 ----------

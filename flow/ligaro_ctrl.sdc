@@ -37,3 +37,10 @@ set_input_delay -clock clk -min 0.0 [get_ports comp]
 set async_inputs [get_ports {rst_n cal_skip}]
 set_max_delay $period -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
+
+# The code is added up from the decisions copied at the end of cycle 15 and the weights, which
+# hold still while converting, and is loaded at the end of cycle 3: four cycles.
+set code_sources [get_cells {decisions* msb_weight* lsb_weight*}]
+set code_registers [get_cells {data*}]
+set_multicycle_path -setup 4 -from $code_sources -to $code_registers
+set_multicycle_path -hold 3 -from $code_sources -to $code_registers

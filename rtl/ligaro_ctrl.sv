@@ -275,36 +275,32 @@ module ligaro_ctrl (
         end
     end
 
-    // Residue of each shot in 1/16 LSB and in the residue's sign: the two final decisions, each a
-    // step after it is taken, and the LSB search. The search is held at the end of the shot and
-    // added in step 0 of the next one with the second final decision, whose shot is on the other
-    // side. Added straight from the falling-edge DAC registers it missed setup by 2.6 ns at slow.
-    logic signed [14:0] residue_sum, search_sum, search_held, residue_mean, decision_step;
+    // Residue of each shot in 1/16 LSB and in the residue's sign: each search decision with its
+    // LSB weight and the two final decisions, each a step after it is taken. The second final
+    // decision arrives in step 0 of the next shot, whose side is the other one. The sum is taken
+    // from the decision register, because adding it from the DAC registers loaded their outputs
+    // to the macro.
+    logic signed [14:0] residue_sum, residue_mean, decision_step, search_step;
     logic               decision_high;
-
-    always_comb begin
-        search_sum = '0;
-        for (int i = 0; i < 5; i++)
-            search_sum += dac_p[6 + i] ? 15'(lsb_weight[i]) : -15'(lsb_weight[i]);
-    end
+    logic [6:0]         search_weight;
 
     assign decision_high = step == 4'd0 ? decision ^ !side : decision ^ side;
     assign decision_step = decision_high ? 15'sd2 : -15'sd2;
+    assign search_weight = lsb_weight[3'(step - 4'd4)];
+    assign search_step = decision ^ side ? 15'(search_weight) : -15'(search_weight);
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
-        if (!reset_n) begin
+        if (!reset_n)
             residue_sum <= '0;
-            search_held <= '0;
-        end else if (measuring) begin
+        else if (measuring) begin
             if (step == 4'd0 && !(target == 3'd0 && first_shot))
-                residue_sum <= residue_sum + decision_step + search_held;
+                residue_sum <= residue_sum + decision_step;
             else if (step == 4'd1 && first_shot)
                 residue_sum <= '0;
+            else if (step >= 4'd4 && step <= 4'd8)
+                residue_sum <= residue_sum + search_step;
             else if (step == 4'(SHOT_LAST_STEP))
                 residue_sum <= residue_sum + decision_step;
-
-            if (step == 4'(SHOT_LAST_STEP))
-                search_held <= side ? -search_sum : search_sum;
         end
     end
 
@@ -316,7 +312,7 @@ module ligaro_ctrl (
                                                                : (residue_sum + 15'sd8) >>> 4;
 
     // W(m) = the calibrated weights below it, less the pre-subtracted ones, less the mean residue
-    logic [14:0] lsb_sum, below_sum;
+    logic [14:0] lsb_sum, lsb_held, below_sum, below_held;
     logic signed [15:0] measured_weight;
 
     always_comb begin
@@ -324,16 +320,28 @@ module ligaro_ctrl (
         for (int i = 0; i < 5; i++)
             lsb_sum += 15'(lsb_weight[i]);
         case (finished)
-            3'd0: below_sum = lsb_sum;
-            3'd1: below_sum = lsb_sum + 15'(msb_weight[5]);
-            3'd2: below_sum = lsb_sum + 15'(msb_weight[5]) + 15'(msb_weight[4]);
-            3'd3: below_sum = lsb_sum + 15'(msb_weight[4]) + 15'(msb_weight[3]);
-            3'd4: below_sum = lsb_sum + 15'(msb_weight[3]) + 15'(msb_weight[2]);
-            default: below_sum = lsb_sum + 15'(msb_weight[3]) + 15'(msb_weight[2]) + 15'(msb_weight[1]);
+            3'd0: below_sum = lsb_held;
+            3'd1: below_sum = lsb_held + 15'(msb_weight[5]);
+            3'd2: below_sum = lsb_held + 15'(msb_weight[5]) + 15'(msb_weight[4]);
+            3'd3: below_sum = lsb_held + 15'(msb_weight[4]) + 15'(msb_weight[3]);
+            3'd4: below_sum = lsb_held + 15'(msb_weight[3]) + 15'(msb_weight[2]);
+            default: below_sum = lsb_held + 15'(msb_weight[3]) + 15'(msb_weight[2]) + 15'(msb_weight[1]);
         endcase
     end
 
-    assign measured_weight = $signed({1'b0, below_sum}) - residue_mean;
+    // The sums are taken a cycle and two ahead, from weights that were written at least a shot
+    // before, because the whole sum in the write cycle missed setup at slow by 2 ns.
+    always_ff @(posedge sequencer_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            lsb_held   <= '0;
+            below_held <= '0;
+        end else begin
+            lsb_held   <= lsb_sum;
+            below_held <= below_sum;
+        end
+    end
+
+    assign measured_weight = $signed({1'b0, below_held}) - residue_mean;
 
     // Scaling to 511.5 LSB: the excess over 511.5 is divided by the sum, bit by bit, and then
     // every weight loses its share, W' = W - W * excess / sum. The product takes 13 shift-and-add
@@ -351,15 +359,15 @@ module ligaro_ctrl (
     logic signed [14:0] corrected;
 
     always_comb begin
-        weight_total = 16'(lsb_sum);
+        weight_total = 16'(lsb_held);
         for (int i = 0; i < 6; i++)
             weight_total += 16'(msb_weight[i]);
     end
 
-    assign excess = $signed({1'b0, weight_total}) - 17'sd8184;
+    assign excess = $signed({1'b0, total_held}) - 17'sd8184;
     assign remainder_doubled = remainder << 1;
     assign quotient_bit = remainder_doubled >= total_held;
-    assign multiplying = state == SCALE && scale_step > 5'(DIVIDE_STEPS);
+    assign multiplying = state == SCALE && scale_step > 5'(DIVIDE_STEPS + 1);
     assign scale_end = multiplying && scaled == 4'd10 && multiply_step == 4'(MULTIPLY_STEPS);
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
@@ -370,11 +378,12 @@ module ligaro_ctrl (
             quotient        <= '0;
         end else if (state == SCALE) begin
             if (scale_step == 5'd0) begin
-                excess_negative <= excess < 0;
                 total_held <= weight_total;
+            end else if (scale_step == 5'd1) begin
+                excess_negative <= excess < 0;
                 remainder <= excess < 0 ? 16'(-excess) : 16'(excess);
                 quotient <= '0;
-            end else if (scale_step <= 5'(DIVIDE_STEPS)) begin
+            end else if (scale_step <= 5'(DIVIDE_STEPS + 1)) begin
                 remainder <= quotient_bit ? remainder_doubled - total_held : remainder_doubled;
                 // A sum more than an eighth off is scaled by an eighth, rather than wrapped
                 quotient <= quotient[12] ? 13'h1fff : {quotient[11:0], quotient_bit};
