@@ -260,11 +260,12 @@ Calibration paths missed setup in the flow
    search straight from the falling-edge DAC registers, half a cycle earlier. The search is now
    held at the end of the shot and added with the second final decision. A third run missed by
    1.7 ns on the measured weight, whose sum of up to eight weights was taken in the write cycle,
-   and by 2.1 ns from the weights to the code. The search is now added decision by decision from
-   the decision register, the sums below each weight and the total are taken one and two cycles
-   ahead, and the code, which has four cycles from the copied decisions to the output register,
-   has a four-cycle path in the constraints. Calibration takes 1,904 cycles instead of 1,760
-   (logic bench), within the 2,000 allowed.
+   and by 2.1 ns from the weights to the code. The sums below each weight and the total are now
+   taken one and two cycles ahead, and the code, which has four cycles from the copied decisions
+   to the output register, has a four-cycle path in the constraints. The search, added decision
+   by decision from the falling-edge decision register, still had half a cycle and missed by
+   0.3 ns, so it is added from a rising-edge copy a step later. Calibration takes 1,905 cycles
+   instead of 1,760 (logic bench), within the 2,000 allowed.
 
 Comparator
 ----------

@@ -94,7 +94,7 @@ module ligaro_ctrl (
                 else if (wait_count == 9'(BIAS_START_CYCLES - 1))
                     state_next = MEASURE;
             MEASURE:
-                if (target == 3'(FINISH) && step == 4'd1)
+                if (target == 3'(FINISH) && step == 4'd2)
                     state_next = SCALE;
             SCALE:
                 if (scale_end)
@@ -276,31 +276,33 @@ module ligaro_ctrl (
     end
 
     // Residue of each shot in 1/16 LSB and in the residue's sign: each search decision with its
-    // LSB weight and the two final decisions, each a step after it is taken. The second final
-    // decision arrives in step 0 of the next shot, whose side is the other one. The sum is taken
-    // from the decision register, because adding it from the DAC registers loaded their outputs
-    // to the macro.
+    // LSB weight and the two final decisions, each two steps after it is taken, from a rising-edge
+    // copy of the decision. The final decisions are added in steps 0 and 1 of the next shot, whose
+    // side is the other one. Added from the DAC registers the sum loaded their outputs to the
+    // macro, and added from the falling-edge decision register it had half a cycle and missed.
     logic signed [14:0] residue_sum, residue_mean, decision_step, search_step;
-    logic               decision_high;
+    logic               decision_late, decision_high;
     logic [6:0]         search_weight;
 
-    assign decision_high = step == 4'd0 ? decision ^ !side : decision ^ side;
+    assign decision_high = step <= 4'd1 ? decision_late ^ !side : decision_late ^ side;
     assign decision_step = decision_high ? 15'sd2 : -15'sd2;
-    assign search_weight = lsb_weight[3'(step - 4'd4)];
-    assign search_step = decision ^ side ? 15'(search_weight) : -15'(search_weight);
+    assign search_weight = lsb_weight[3'(step - 4'd5)];
+    assign search_step = decision_late ^ side ? 15'(search_weight) : -15'(search_weight);
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
-        if (!reset_n)
-            residue_sum <= '0;
-        else if (measuring) begin
-            if (step == 4'd0 && !(target == 3'd0 && first_shot))
-                residue_sum <= residue_sum + decision_step;
-            else if (step == 4'd1 && first_shot)
-                residue_sum <= '0;
-            else if (step >= 4'd4 && step <= 4'd8)
-                residue_sum <= residue_sum + search_step;
-            else if (step == 4'(SHOT_LAST_STEP))
-                residue_sum <= residue_sum + decision_step;
+        if (!reset_n) begin
+            residue_sum   <= '0;
+            decision_late <= 1'b0;
+        end else begin
+            decision_late <= decision;
+            if (measuring) begin
+                if (step <= 4'd1 && !(target == 3'd0 && first_shot))
+                    residue_sum <= residue_sum + decision_step;
+                else if (step == 4'd2 && first_shot)
+                    residue_sum <= '0;
+                else if (step >= 4'd5 && step <= 4'd9)
+                    residue_sum <= residue_sum + search_step;
+            end
         end
     end
 
@@ -411,7 +413,7 @@ module ligaro_ctrl (
         weight_write  = 1'b0;
         weight_select = '0;
         weight_value  = '0;
-        if (measuring && step == 4'd1 && first_shot && target != 3'd0) begin
+        if (measuring && step == 4'd2 && first_shot && target != 3'd0) begin
             weight_write  = 1'b1;
             weight_select = 4'(3'd5 - finished);
             weight_value  = measured_weight < 0 ? 13'd0 : measured_weight > 16'sd8191 ? 13'h1fff : 13'(measured_weight);
