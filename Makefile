@@ -130,18 +130,15 @@ build/flow/timing/%.rpt: $(FLOW_RESULTS)/6_final.odb flow/routed_timing.tcl flow
 build/flow/ctrl_delay.spice: $(FLOW_CORNERS:%=build/flow/timing/%.rpt) measure/flow_delay.tcl measure/flowreport.tcl
 	tclsh measure/flow_delay.tcl build/flow/timing $@
 
-# Activity for the power bench: eight conversion frames of the Icarus testbench, well after reset
+# Activity for the power bench: the logic bench dumps 15 conversion frames after a calibration
 .PHONY: activity
 
 activity: build/power/ctrl_activity.vcd
 
-build/power/ctrl_activity.vvp: tests/ctrl_tb.sv flow/ctrl_activity.sv rtl/ligaro_ctrl.sv
+build/power/ctrl_activity.vcd: build/cosim/ctrl_tb.vvp
 	@mkdir -p build/power
-	$(call IVERILOG,-s ctrl_tb -s ctrl_activity tests/ctrl_tb.sv flow/ctrl_activity.sv rtl/ligaro_ctrl.sv $(KIT_CELLS_V))
-
-build/power/ctrl_activity.vcd: build/power/ctrl_activity.vvp
-	vvp -n $< +activity=$@ > build/power/ctrl_activity.log
-	@grep -q '^ctrl_activity: 8 frames' build/power/ctrl_activity.log && test -s $@ || { cat build/power/ctrl_activity.log; rm -f $@; exit 1; }
+	vvp -n $< $(CTRL_TB_CASE) +vcd=$@ > build/power/ctrl_activity.log
+	@grep -q '^failures = 0$$' build/power/ctrl_activity.log && test -s $@ || { tail -20 build/power/ctrl_activity.log; rm -f $@; exit 1; }
 # end of controller flow
 
 
