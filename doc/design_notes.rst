@@ -209,6 +209,32 @@ Controller power over the limit (open)
    was tried before routing only, where it moved the DAC lines 0.03 ns later at slow, and its power
    was not measured.
 
+Controller power doubled with the calibration RTL (open)
+   With the start-up calibration the routed controller has 245 registers, 211 of them behind
+   four ``sg13g2_lgcp_1`` gates. The power bench at tt then gave 1777 uW against 800 uW (analog
+   macro 150.5 uW, controller 1626.5 uW from OpenSTA at the typical Liberty with the routed
+   parasitics and 15 frames after a calibration from the logic bench). The tree builder had
+   picked ``sg13g2_buf_16`` for every clock buffer, and the 15 on the ungated clock drew 540 uW.
+   The 34 registers clocked every cycle drew 345 uW and the logic 525 uW. The tree is now built
+   from ``sg13g2_buf_2`` and ``sg13g2_buf_4`` (``CTS_BUF_LIST`` and ``CTS_ROOT_BUF`` in
+   ``flow/config.mk``), and the builder took ``sg13g2_buf_4`` throughout. Estimated with the
+   global-route parasitics, the ungated tree fell from 578 to 276 uW and the controller from
+   1753 to 1395 uW. That run had not finished routing when this note was written, so no power
+   bench figure exists for it yet. The weight registers are unpacked arrays, which Icarus does not
+   dump, so 116 registers take OpenSTA's default activity. The DAC registers are left ungated,
+   because a clock gate in front of them would add its delay to DAC lines that already miss
+   their 1.0 ns at slow.
+
+Calibration RTL misses setup at slow
+   The first ``make flow`` with the calibration RTL left a setup slack of -3.565 ns at slow with
+   the 5 % derate (``signoff sim signoff/ligaro.toml flow --corner tt``). The worst path runs
+   from ``scale_step`` through the weight multiplexer, the 13 by 13 bit product and the
+   correction into ``msb_weight``, 9.8 ns against 5.95 ns after placement. Before routing the
+   other failing groups were ``residue_sum`` (the LSB search sum taken half a cycle after the
+   falling-edge DAC register), ``lsb_weight``, ``remainder``, ``quotient``, ``excess_negative``
+   and ``data``. The outputs to the macro also moved later (``sample`` 1.360 ns and the DAC
+   lines 1.391 ns at slow). No fix has been made yet.
+
 Calibration
 -----------
 

@@ -30,8 +30,14 @@ export CTS_BUF_DISTANCE = 100
 # The stock tree delays the ungated registers by the clock gates' insertion delay (two delay
 # buffers, 0.25 ns at slow), which the outputs to the analog macro cannot spare. The gated
 # registers then clock up to 0.45 ns later, and hold is repaired for that.
+#
+# Left to itself the tree builder takes sg13g2_buf_16 for every clock buffer, and the ungated
+# tree then drew a third of the controller's power. It is limited to sg13g2_buf_2 and buf_4.
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
+export CTS_ROOT_BUF = sg13g2_buf_4
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-	-sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay \
+	-buf_list "$(CTS_BUF_LIST)" -root_buf $(CTS_ROOT_BUF)
 
 # Port budgets count from the built tree, so timing is repaired after CTS by our own script.
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -58,7 +58,7 @@ only convert at ss_hot and ss_cold has been run so far. Rows that are not met or
 | LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
 | largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
 | analog macro power at 10 MS/s (power) | | 150.6 uW (VDD 128.3, VREF 22.3) | | | |
-| analog macro and routed controller at 10 MS/s (power) | total at most 800 uW | 900.6 uW (missed), controller 750.0 uW | | | |
+| analog macro and routed controller at 10 MS/s (power) | total at most 800 uW | 1777 uW (missed), controller 1626.5 uW | | | |
 | failed checks of the logic bench, controller RTL around the model in Icarus (logic) | 0 | 0 | | | |
 | calibration from reset release to cal_done, RTL (logic) | at most 2000 cycles | 1760 | | | |
 
@@ -78,9 +78,10 @@ because each conversion ends with the top plates near the 0 V at which they were
 row misses, and the remedy lies in the comparator's input (design notes, Sampler).
 
 The crossings of the specification's ranges are in `doc/crossings.rst`. The power row misses by
-100 uW. The routed controller draws 750 uW in OpenSTA, three times its share of the plan's power
-budget, and most of it goes to the 33 registers clocked every cycle and their clock tree (design
-notes, Controller and co-simulation).
+977 uW with the calibration RTL. The routed controller draws 1626.5 uW in OpenSTA, and the
+ungated clock tree, the 34 registers clocked every cycle and the logic take most of it. The
+routed controller also misses setup at slow by 3.565 ns (design notes, Controller and
+co-simulation).
 
 ## Controller flow
 
@@ -119,9 +120,8 @@ dac_launch. The worst residue at an evaluation edge falls to 3.2 LSB at ss_hot a
 ss_cold, and the line error is 1.8 and 0.015 LSB.
 
 The power bench adds the routed controller from OpenSTA at the typical Liberty, with the
-parasitics of the routed design and a VCD of eight conversion frames. `make activity` makes the
-VCD with `flow/ctrl_activity.sv` compiled beside the Icarus testbench (`cal_skip` high, the eight
-frames from the 16th rise of `sample` after reset).
+parasitics of the routed design and a VCD of 15 conversion frames after a calibration, which the
+logic bench dumps with `+vcd=FILE` (`make activity`).
 
 ## Drawn DAC core
 
