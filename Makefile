@@ -16,7 +16,7 @@ XSCHEM := HOME=$(CURDIR)/build/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $
 CONFIG := signoff/ligaro.toml
 CORNER ?= tt
 
-.PHONY: all netlists cosim convert sim test crossings clean
+.PHONY: all netlists cosim convert sim test crossings calibration-whole clean
 
 all: netlists cosim layout model flow activity convert
 
@@ -71,6 +71,21 @@ cosim: build/cosim/ligaro_ctrl.vvp
 build/cosim/ligaro_ctrl.vvp: $(RTL)
 	@mkdir -p build/cosim
 	$(call IVERILOG,-s ligaro_ctrl_cosim $(RTL) $(KIT_CELLS_V))
+
+# Calibration bench only: the controller inside a probe that prints its residues and weights, and
+# a copy of the co-simulation include that loads it
+.PHONY: probe
+
+probe: build/cosim/ctrl_probe.vvp build/cosim/ctrl_probe.spice
+
+build/cosim/ctrl_probe.vvp: benches/ctrl_probe.sv $(RTL)
+	@mkdir -p build/cosim
+	$(call IVERILOG,-s ligaro_ctrl_probe benches/ctrl_probe.sv $(RTL) $(KIT_CELLS_V))
+
+build/cosim/ctrl_probe.spice: spice/ctrl_cosim.spice
+	@mkdir -p build/cosim
+	sed 's|build/cosim/ligaro_ctrl.vvp|build/cosim/ctrl_probe.vvp|' $< > $@
+	@grep -q 'ctrl_probe.vvp' $@ || { echo "no vvp path replaced in $<"; rm -f $@; exit 1; }
 
 # The logic bench runs the controller around the analog macro model
 AFE_MODEL ?= model/ligaro_afe.sv
@@ -206,6 +221,15 @@ crossings: netlists cosim flow
 		2>&1 | tee build/crossings/convert.log
 	-set -o pipefail; signoff sim crossings/crossings.toml startup_whole --corner ss_cold --out build/crossings/startup_whole \
 		2>&1 | tee build/crossings/startup_whole.log
+
+# Calibration on the whole circuit, outside CI: make calibration-whole CORNER=tt. The model runs first at
+# the same corner without mismatch, because the deck's post script compares the weights with its run.
+calibration-whole: netlists probe layout model flow
+	@mkdir -p build/crossings
+	set -o pipefail; signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 \
+		--out build/crossings/calibration_model_$(CORNER) 2>&1 | tee build/crossings/calibration_model_$(CORNER).log
+	set -o pipefail; signoff sim crossings/crossings.toml calibration_whole --corner $(CORNER) \
+		--out build/crossings/calibration_whole_$(CORNER) 2>&1 | tee build/crossings/calibration_whole_$(CORNER).log
 
 clean:
 	rm -rf build
