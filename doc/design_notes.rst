@@ -235,6 +235,54 @@ Calibration RTL misses setup at slow
    and ``data``. The outputs to the macro also moved later (``sample`` 1.360 ns and the DAC
    lines 1.391 ns at slow). No fix has been made yet.
 
+Weight registers missing from the activity
+   Icarus leaves unpacked arrays out of ``$dumpvars`` of a scope, so the 113 weight registers
+   had no activity in the VCD and OpenSTA gave them its default. The logic bench now dumps each
+   word by name, ``measure/vcd.tcl`` reads the escaped word names (``\msb_weight[0] [12:0]``),
+   and ``flow/routed_power.tcl`` maps word w, bit b to the register that synthesis made of the
+   flattened array, ``msb_weight[(words - 1 - w) * width + b]``, word 0 at the top as
+   ``1_1_yosys_canonicalize.rtlil`` shows. 318 of the 321 registers then take their activity
+   from the VCD.
+
+Controller power over the limit with the calibration RTL (open, fourth attempt)
+   With the weights' activity and the routed tree of ``sg13g2_buf_4`` the power bench gave
+   1182 uW at tt against 800 uW (analog macro 150.5 uW, controller 1031.5 uW:
+   ``signoff sim signoff/ligaro.toml power --corner tt``). Summed by cell from OpenSTA, the 34
+   registers clocked every cycle draw 343 uW, about 10 uW each at 160 MHz, and the clock
+   buffers 260 uW; the 152 sequencer registers draw 89 uW and the 113 weight registers 2 uW. The
+   registers clocked every cycle and the tree that feeds them take about 500 uW before any
+   logic switches, against the controller's 650 uW share, so the limit needs fewer registers
+   clocked every cycle: the 22 DAC registers would have to sit behind a clock gate, whose delay
+   the lines to the analog macro cannot spare at slow. The earlier attempts are the two entries
+   above (900.6 uW before the calibration RTL, 1777 uW with it) and the estimate with the
+   ``sg13g2_buf_4`` tree (1395 uW with global-route parasitics and no weight activity).
+
+Outputs to the macro late again with the calibration RTL
+   With 321 registers the tree of ``sg13g2_buf_4`` had four levels between the clk port and the
+   registers that drive the analog macro, 0.77 ns at slow, and ``sample`` reached its port
+   1.343 ns after the edge with the 5 % derate, against 1.0 ns (setup slack -0.343 ns,
+   ``signoff sim signoff/ligaro.toml flow``). Trials of the clock-tree settings on the placed
+   design showed that the levels follow the distance between buffers, not the cluster size. The
+   outputs now have no port buffer of their own, which saves 0.15 ns, and the tree is built from
+   ``sg13g2_buf_4`` and ``buf_8``. With a buffer every 200 um it had three levels of ``buf_8``
+   (0.55 ns) and the DAC lines missed by 0.015 ns after routing; with a buffer every 300 um it
+   has two, and a trial run of the flow met setup at slow by 0.050 ns (DAC lines 0.938 ns,
+   ``sample`` 0.943 ns). The roots of the two large gated trees, the weights' and the
+   sequencer's, then drive 32 buffers each against the library's fanout limit of 8, which the
+   flow reports (with a buffer every 200 um the weights' root did too); slew and capacitance
+   stay within their limits. The ``sg13g2_buf_8`` tree
+   costs power: the power bench gave 1260 uW with three levels of it, against 1182 uW with the
+   ``sg13g2_buf_4`` tree.
+
+Scaling write and weight sums missed setup
+   With the faster tree the slow corner missed setup inside the controller: by 0.11 ns from a
+   weight through the eleven-way select and the correction into the weight being written, and
+   then by 0.07 ns from the weights to the sums ``below_held`` and ``total_held``, whose launch
+   comes late through the weight gate's tree. The weight being scaled is now held from the
+   product's first step. The sums below a weight are used only at the next write, a shot or more
+   after the last write they add, and the total is now loaded a cycle later, so the constraints
+   give the weights two cycles to these sums. Calibration takes 1,906 cycles (logic bench).
+
 Calibration
 -----------
 
@@ -292,6 +340,21 @@ Calibration paths missed setup in the flow
    by decision from the falling-edge decision register, still had half a cycle and missed by
    0.3 ns, so it is added from a rising-edge copy a step later. Calibration takes 1,905 cycles
    instead of 1,760 (logic bench), within the 2,000 allowed.
+
+Calibration reset too weak for the setup step (found on transistors)
+   The first whole-circuit calibration at tt (``make calibration-whole CORNER=tt``, the
+   controller RTL co-simulated with the analog macro and the extracted array) stored W7, W6, W5,
+   W4 and W3 as 11.5, 25.6, 57.1, 106.0 and 186.4 LSB where the model at the same corner stored
+   10.1, 20.0, 40.1, 70.1 and 119.9, and the residues of C4 and beyond sat at the window's edge.
+   Each shot's setup moves the smaller capacitors of the measured side from VREF to ground, a
+   step of about W(m) on its top plate, and the top-plate and bridge-node resets to vcal and vmid
+   had minimum devices, which cannot settle it in the two reset cycles: a small bench of the
+   array alone left 1.5 LSB between the top plates after C5's setup step at tt, and 200 LSB
+   after C2's at ss_cold, where vcal leaves the device 0.7 V of gate drive. The model resets
+   ideally, so it could not show this. Both resets are now 4 um in two fingers of 2 um, which
+   leaves 0.012 LSB after C2's step at ss_cold and 0.00005 LSB at ss_hot, and the switch groups
+   of the drawn core start 2.4 um further out to make room; the core still passes DRC and LVS
+   with the same area.
 
 Comparator
 ----------

@@ -23,21 +23,31 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.5
 export PRE_IO_PLACEMENT_TCL = $(FLOW_DIR)/pins.tcl
 
-# The kit's fanout limit of 8 binds the clock tree as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
 # The stock tree delays the ungated registers by the clock gates' insertion delay (two delay
 # buffers, 0.25 ns at slow), which the outputs to the analog macro cannot spare. The gated
 # registers then clock up to 0.45 ns later, and hold is repaired for that.
 #
 # Left to itself the tree builder takes sg13g2_buf_16 for every clock buffer, and the ungated
-# tree then drew a third of the controller's power. It is limited to sg13g2_buf_2 and buf_4.
-export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
-export CTS_ROOT_BUF = sg13g2_buf_4
+# tree then drew a third of the controller's power. With sg13g2_buf_2 and buf_4 alone, and a
+# buffer every 100 um, it put four levels of buf_4 (0.77 ns at slow) in front of the registers
+# that drive the analog macro, which then missed their 1.0 ns by 0.34 ns. The levels follow the
+# distance between buffers: a buffer every 200 um, from sg13g2_buf_4 and buf_8, left three levels
+# of buf_8 and missed by 0.015 ns; a buffer every 300 um leaves two. The roots of the two large
+# gated trees then drive 32 buffers each against the library's fanout limit of 8 (the weights'
+# did at 200 um too), with slew and capacitance within their limits (design notes, Controller
+# and co-simulation).
+export CTS_CLUSTER_SIZE = 8
+export CTS_CLUSTER_DIAMETER = 200
+export CTS_BUF_DISTANCE = 300
+export CTS_BUF_LIST = sg13g2_buf_4 sg13g2_buf_8
+export CTS_ROOT_BUF = sg13g2_buf_8
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
-	-sink_clustering_size $(CTS_CLUSTER_SIZE) -no_insertion_delay \
-	-buf_list "$(CTS_BUF_LIST)" -root_buf $(CTS_ROOT_BUF)
+	-sink_clustering_size $(CTS_CLUSTER_SIZE) -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER) \
+	-no_insertion_delay -buf_list "$(CTS_BUF_LIST)" -root_buf $(CTS_ROOT_BUF)
+
+# Inputs only get port buffers: an output buffer added 0.15 ns at slow to every line to the
+# analog macro, whose own input cell is a buffer already.
+export BUFFER_PORTS_ARGS = -inputs
 
 # Port budgets count from the built tree, so timing is repaired after CTS by our own script.
 export SKIP_CTS_REPAIR_TIMING = 1

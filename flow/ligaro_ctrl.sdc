@@ -44,3 +44,13 @@ set code_sources [get_cells {decisions* msb_weight* lsb_weight*}]
 set code_registers [get_cells {data*}]
 set_multicycle_path -setup 4 -from $code_sources -to $code_registers
 set_multicycle_path -hold 3 -from $code_sources -to $code_registers
+
+# The sums below each measured weight are taken every cycle into below_held and lsb_held, but are
+# used only when the next weight is written, at least one shot of ten cycles after the last write
+# of any weight they add. The sum of all weights is loaded into total_held in the second cycle
+# after the last measured weight is written (rtl/ligaro_ctrl.sv, the sums taken ahead and the
+# scaling). The weights therefore have two cycles to each of them.
+set weight_registers [get_cells {msb_weight* lsb_weight*}]
+set sum_registers [get_cells {below_held* lsb_held* total_held*}]
+set_multicycle_path -setup 2 -from $weight_registers -to $sum_registers
+set_multicycle_path -hold 1 -from $weight_registers -to $sum_registers

@@ -19,6 +19,31 @@ read_vcd -scope ctrl_tb/dut $::env(LIGARO_VCD)
 # Synthesis renames the registers' output nets but keeps the register in the instance name
 # (cycle[3]$_DFF_PN1_), so the VCD's register bits are put on the Q pins by hand.
 set activity [vcd::activity $::env(LIGARO_VCD) ctrl_tb.dut]
+
+# Synthesis flattens an unpacked array such as msb_weight [6] of 13 bits into one vector with
+# word 0 at the top, as SystemVerilog packs it (the write enable of msb_weight[77:65] decodes a
+# weight_select of 0 in 1_1_yosys_canonicalize.rtlil), so the VCD's bit msb_weight[w][b] is
+# the register msb_weight[(words - 1 - w) * width + b]. The testbench dumps every word by name.
+set shape {}
+dict for {signal values} [dict get $activity signals] {
+    if {[regexp {^(.+)\[(\d+)\]\[(\d+)\]$} $signal -> array word bit]} {
+        lassign [expr {[dict exists $shape $array] ? [dict get $shape $array] : {0 0}}] words width
+        dict set shape $array [list [expr {max($words, $word + 1)}] [expr {max($width, $bit + 1)}]]
+    }
+}
+dict for {signal values} [dict get $activity signals] {
+    if {[regexp {^(.+)\[(\d+)\]\[(\d+)\]$} $signal -> array word bit]} {
+        lassign [dict get $shape $array] words width
+        set flat [expr {($words - 1 - $word) * $width + $bit}]
+        if {[dict exists $activity signals "$array\[$flat\]"]} {
+            error "power: the VCD has both $signal and $array\[$flat\]"
+        }
+        dict set activity signals "$array\[$flat\]" $values
+    }
+}
+dict for {array size} $shape {
+    puts "array_from_vcd $array words [lindex $size 0] width [lindex $size 1]"
+}
 set duration [dict get $activity duration_s]
 set per_unit [sta::time_ui_sta 1.0]
 set matched 0

@@ -20,6 +20,8 @@ set bus_start 78.5
 set bus_pitch 1.1
 set nmos_y 0.0
 set pmos_y 5.2
+# first switch group, beyond the reset block's nine slots of 1.2 um
+set switch_start 12.4
 set strap_y 2.2
 set stair_y 9.6
 set stair_pitch 1.1
@@ -302,7 +304,7 @@ foreach s {-1 1} {
     tag bridge_$prefix m4 $bridge_riser [expr {[row_y $lsb_base 1] - 2.0}]
 
     # switch groups, each with its bus line, stair and drop
-    set u 10.0
+    set u $switch_start
     set level [expr {[llength $groups] - 1}]
     foreach group $groups {
         lassign $group bit pmos_widths nmos_widths
@@ -376,17 +378,19 @@ foreach s {-1 1} {
     rect psd 0 -2.7 $switch_end -2.1
     rect psc 0.1 -2.55 [expr {$switch_end - 0.1}] -2.25
     rect m1 0 -2.6 $switch_end -2.2
-    rect nwell 9.0 [expr {$pmos_y - 2.0}] [expr {$switch_end + 0.6}] 8.6
-    rect nsd 9.4 7.6 [expr {$switch_end + 0.2}] 8.2
-    rect nsc 9.5 7.75 [expr {$switch_end + 0.1}] 8.05
-    rect m1 9.4 7.7 [expr {$switch_end + 0.2}] 8.1
+    rect nwell [expr {$switch_start - 1.0}] [expr {$pmos_y - 2.0}] [expr {$switch_end + 0.6}] 8.6
+    rect nsd [expr {$switch_start - 0.6}] 7.6 [expr {$switch_end + 0.2}] 8.2
+    rect nsc [expr {$switch_start - 0.5}] 7.75 [expr {$switch_end + 0.1}] 8.05
+    rect m1 [expr {$switch_start - 0.6}] 7.7 [expr {$switch_end + 0.2}] 8.1
 }
 
-# Reset block at the centre, from the centre line outwards: vcal reset, bridge calibration
-# reset, bridge reset (four fingers of 2 um) and top-plate reset
+# Reset block at the centre, from the centre line outwards: vcal reset and bridge calibration
+# reset (two fingers of 2 um each), bridge reset (four fingers of 2 um) and top-plate reset
 set resets {
-    {0.15 D top S vcal cal}
-    {0.15 D bridge S vmid cal}
+    {2.0 D top S vcal cal}
+    {2.0 D top S vcal cal}
+    {2.0 D bridge S vmid cal}
+    {2.0 D bridge S vmid cal}
     {2.0 D bridge S vmid track}
     {2.0 D bridge S vmid track}
     {2.0 D bridge S vmid track}

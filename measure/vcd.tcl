@@ -54,6 +54,8 @@ proc vcd::activity {path scope} {
                 set fields [lrange $tokens $index [expr {$end - 1}]]
                 set index [expr {$end + 1}]
                 lassign $fields type width code name range
+                # A word of an unpacked array, dumped by name, comes as an escaped identifier such as \w[0] [12:0]
+                regsub {^\\} $name {} name
                 dict set declared $code 1
                 if {![string is integer -strict $width] || $width < 1} {
                     error "vcd: cannot read the variable '[join $fields]' in $path"

@@ -369,7 +369,7 @@ module ligaro_ctrl (
     assign excess = $signed({1'b0, total_held}) - 17'sd8184;
     assign remainder_doubled = remainder << 1;
     assign quotient_bit = remainder_doubled >= total_held;
-    assign multiplying = state == SCALE && scale_step > 5'(DIVIDE_STEPS + 1);
+    assign multiplying = state == SCALE && scale_step > 5'(DIVIDE_STEPS + 2);
     assign scale_end = multiplying && scaled == 4'd10 && multiply_step == 4'(MULTIPLY_STEPS);
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
@@ -379,13 +379,15 @@ module ligaro_ctrl (
             remainder       <= '0;
             quotient        <= '0;
         end else if (state == SCALE) begin
-            if (scale_step == 5'd0) begin
+            // Step 0 waits a cycle after the last measured weight is written, so that the sum
+            // of all weights has two cycles: in one it missed setup at slow by 0.07 ns.
+            if (scale_step == 5'd1) begin
                 total_held <= weight_total;
-            end else if (scale_step == 5'd1) begin
+            end else if (scale_step == 5'd2) begin
                 excess_negative <= excess < 0;
                 remainder <= excess < 0 ? 16'(-excess) : 16'(excess);
                 quotient <= '0;
-            end else if (scale_step <= 5'(DIVIDE_STEPS + 1)) begin
+            end else if (scale_step >= 5'd3 && scale_step <= 5'(DIVIDE_STEPS + 2)) begin
                 remainder <= quotient_bit ? remainder_doubled - total_held : remainder_doubled;
                 // A sum more than an eighth off is scaled by an eighth, rather than wrapped
                 quotient <= quotient[12] ? 13'h1fff : {quotient[11:0], quotient_bit};
@@ -404,9 +406,20 @@ module ligaro_ctrl (
             product <= (multiply_step == 4'd0 ? 26'd0 : product << 1)
                      + (quotient[4'd12 - multiply_step] ? 26'(scaled_weight) : 26'd0);
     end
+    // The weight being scaled is held from the product's first step, so that the write does not
+    // run through the eleven-way select as well: that path missed setup at slow by 0.11 ns.
+    logic [12:0] scaled_held;
+
+    always_ff @(posedge sequencer_clk or negedge reset_n) begin
+        if (!reset_n)
+            scaled_held <= '0;
+        else if (multiplying && multiply_step == 4'd0)
+            scaled_held <= scaled_weight;
+    end
+
     assign correction = 13'((product + 26'd32768) >> 16);
-    assign corrected = excess_negative ? $signed({2'b0, scaled_weight}) + $signed({2'b0, correction})
-                                       : $signed({2'b0, scaled_weight}) - $signed({2'b0, correction});
+    assign corrected = excess_negative ? $signed({2'b0, scaled_held}) + $signed({2'b0, correction})
+                                       : $signed({2'b0, scaled_held}) - $signed({2'b0, correction});
 
     // Weight writes: each measured weight in step 1 of the next target, then the scaled ones
     always_comb begin

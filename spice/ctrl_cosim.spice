@@ -26,9 +26,9 @@ ain [comp_core cal_skip_core rst_n_core clk_core] [comp_d cal_skip_d rst_n_d clk
 * controller's clock tree and clock-to-output delay. make flow writes it from the routed timing,
 * one figure a supply (slow Liberty at 1.08 V, typical at 1.2 V, fast at 1.32 V), and a slow part
 * at -40 C takes the hot figure. d_cosim has one delay for all outputs, so it is the latest DAC
-* line, taken at the input of its port buffer because the output cells below are simulated on
-* transistors in its place. The clock's input cell has no counterpart in the routed controller,
-* whose tree takes the port directly, so the outputs here come about one buffer delay late.
+* line at its port. The routed controller has no output buffers, so the output cells below, on
+* transistors, add one buffer delay that it does not have. Nor has it the clock's input cell,
+* because its tree takes the port directly, so the outputs here come about two buffer delays late.
 .include $ROOT/build/flow/ctrl_delay.spice
 
 * Bits go first to last from the top of each vector.

@@ -565,6 +565,11 @@ module ctrl_tb;
         if ($value$plusargs("vcd=%s", vcd_file)) begin
             $dumpfile(vcd_file);
             $dumpvars(0, ctrl_tb.dut);
+            // Icarus leaves unpacked arrays out of a scope's dump, so the stored weights are named
+            $dumpvars(0, ctrl_tb.dut.msb_weight[0], ctrl_tb.dut.msb_weight[1], ctrl_tb.dut.msb_weight[2],
+                      ctrl_tb.dut.msb_weight[3], ctrl_tb.dut.msb_weight[4], ctrl_tb.dut.msb_weight[5]);
+            $dumpvars(0, ctrl_tb.dut.lsb_weight[0], ctrl_tb.dut.lsb_weight[1], ctrl_tb.dut.lsb_weight[2],
+                      ctrl_tb.dut.lsb_weight[3], ctrl_tb.dut.lsb_weight[4]);
         end
         values.delete();
         for (int i = 0; i < 12; i++)

@@ -34,4 +34,10 @@ test vcd-6 "a missing file or a scope with nothing in it fails" -body {
         [catch {vcd::activity [file join $cases vcd_two_frames.vcd] ctrl_tb.nobody} two] $two
 } -match glob -result {1 {*is missing} 1 {*no variable in scope ctrl_tb.nobody}}
 
+test vcd-7 "a word of an unpacked array, dumped by name, gives its bits under the word's name" -body {
+    set activity [vcd::activity [file join $cases vcd_array_word.vcd] ctrl_tb.dut]
+    set signals [dict get $activity signals]
+    list [lsort [dict keys $signals]] [dict get $signals {w[1][2]}] [dict get $signals {w[1][1]}]
+} -result {{clk {w[1][0]} {w[1][1]} {w[1][2]}} {0 1e-8} {0 0.0}}
+
 cleanupTests

@@ -90,34 +90,39 @@ co-simulation).
 builds it before the sign-off. The flow repairs the slow and fast Liberty corners with a 5 %
 derate. Each routed corner is then timed in a session of its own by `flow/routed_timing.tcl`,
 with the design extracted afresh and its RC moved by 11 % towards the corner. The `flow` bench
-reads those reports. The last `make flow` on this machine took 162 s on 4 cores (two earlier
-runs of the same size took 341 and 388 s, nearly all of it in detailed routing).
+reads those reports. The last `make flow` on this machine took 431 s on 4 cores.
 
 | figure (flow bench, routed, 5 % derate) | limit | slow (1.08 V, 125 C) | typical (1.2 V, 25 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|---|
-| setup slack | at least 0 | 0.044 ns | 0.406 ns | 0.610 ns |
-| hold slack | at least 0 | 0.241 ns | 0.128 ns | 0.051 ns |
-| clock edge to `sample` | at most 1.0 ns | 0.956 ns | 0.594 ns | 0.390 ns |
-| clock edge to `comp_en` | at most 1.0 ns | 0.824 ns | 0.517 ns | 0.341 ns |
-| clock edge to the DAC lines | at most 1.0 ns | 0.921 ns | 0.573 ns | 0.373 ns |
-| clock edge to `data`, `valid`, `cal_done` | | 1.217 ns | 0.764 ns | 0.506 ns |
-| co-simulation delay (DAC lines at their port buffers) | | 0.739 ns | 0.466 ns | 0.309 ns |
+| setup slack | at least 0 | 0.050 ns | 0.407 ns | 0.606 ns |
+| hold slack | at least 0 | 0.247 ns | 0.139 ns | 0.074 ns |
+| clock edge to `sample` | at most 1.0 ns | 0.943 ns | 0.593 ns | 0.394 ns |
+| clock edge to `cal_reset` | at most 1.0 ns | 0.842 ns | 0.532 ns | 0.353 ns |
+| clock edge to `comp_en` | at most 1.0 ns | 0.864 ns | 0.546 ns | 0.362 ns |
+| clock edge to the DAC lines | at most 1.0 ns | 0.938 ns | 0.581 ns | 0.379 ns |
+| clock edge to `data`, `valid`, `cal_done` | | 1.759 ns | 1.122 ns | 0.747 ns |
 
-The detailed router leaves no violation. 68 registers are placed, 33 of them clocked every cycle
-and the rest behind `sg13g2_lgcp_1` gates. `cal_reset` is tied off in the RTL and has no timed
-path yet. The delays count from the clock edge at the `clk` port, clock tree included. The
-outputs to the analog macro have 1.0 ns after either clock edge, and the comparator's decision
-arrives 1.2 ns after the rising edge and is taken on the falling one. `rst_n` and `cal_skip` keep
-a bound of one period and have no hold check, because the first enters the reset synchroniser
-and the second is static while the controller runs.
+These figures come from `signoff sim signoff/ligaro.toml flow` on the design as committed. The
+detailed router leaves no violation. 334 registers are placed, 34 of them clocked every cycle and
+the rest behind four `sg13g2_lgcp_1` gates (sequencer, weights, code snapshot and output). The
+delays count from the clock edge at the `clk` port, clock tree included. The outputs to the
+analog macro have 1.0 ns after either clock edge and no port buffer of their own, and the
+comparator's decision arrives 1.2 ns after the rising edge and is taken on the falling one. The
+code has four cycles from the copied decisions and the weights, and the weights two cycles to the
+sums that the calibration takes ahead of each write. `rst_n` and `cal_skip` keep a bound of one
+period and have no hold check, because the first enters the reset synchroniser and the second is
+static while the controller runs.
+
+The clock tree is built from `sg13g2_buf_4` and `buf_8` with a buffer every 300 um, two levels
+between the `clk` port and the registers that drive the analog macro. The flow reports that the
+roots of the sequencer's and the weights' gated trees drive 32 buffers each against the
+library's fanout limit of 8; their slew and capacitance are within the library's limits. This
+stays in `signoff/pending` as `clock_fanout` (design notes, Controller and co-simulation).
 
 `make flow` also writes `build/flow/ctrl_delay.spice`, the delay that `spice/ctrl_cosim.spice`
-gives every co-simulated output, one figure a supply. It is the latest DAC line at its port
-buffer's input, because the co-simulation has transistor output cells in place of the port
-buffers. With it, convert launches the DAC 1.441 ns after the falling clock edge at ss_hot and
-1.427 ns at ss_cold (1.781 and 1.767 ns with the Liberty estimate), within the 1.5 ns of
-dac_launch. The worst residue at an evaluation edge falls to 3.2 LSB at ss_hot and 5.0 LSB at
-ss_cold, and the line error is 1.8 and 0.015 LSB.
+gives every co-simulated output, one figure a supply: the latest DAC line at its port, 0.938 ns
+at slow. The co-simulation adds the transistor output cells and the clock's input cell, which the
+routed controller does not have, so its outputs come about two buffer delays late.
 
 The power bench adds the routed controller from OpenSTA at the typical Liberty, with the
 parasitics of the routed design and a VCD of 15 conversion frames after a calibration, which the
@@ -216,8 +221,9 @@ decisions over C8 to C12 and two final decisions of 1/8 LSB each, a window of pl
 
 W(m) is the sum of the calibrated weights that the flip added, less the mean residue, and is
 stored with 4 fractional bits. Once C2 is stored, every weight, the LSB segment's included, is
-multiplied by 511.5 over the sum of all eleven, from a quotient found bit by bit in 16 cycles,
-and cal_done rises 1760 cycles after reset release. For example, a LSB segment 5 % light makes
+multiplied by 511.5 over the sum of all eleven, from a quotient found bit by bit in 16 cycles
+and a product built by shift and add over 13 cycles a weight, and cal_done rises 1,906 cycles
+(11.9 us) after reset release (logic bench). For example, a LSB segment 5 % light makes
 every measured MSB weight 5 % heavy, so the sum comes to about 538 LSB before the scaling and
 plus and minus full scale would not reach the end codes. With cal_skip high the controller keeps
 the nominal weights and converts 6 edges after reset release.
@@ -237,19 +243,25 @@ missing codes. The `model` bench takes its weights, attenuation, comparator offs
 time constant and timing from the block decks at the same corner and seed, on the extracted
 array. `doc/model.rst` gives its equations, parameters and plusargs.
 
-The calibration sequence is not built yet, so the bench stops with cal_done low and the rows stay
-pending. These figures come from the model with the controller's nominal weights, in the runs of
-`signoff sim signoff/ligaro.toml model` at tt (no mismatch and seeds 1 and 2) and at ss_hot:
+After calibration the model meets every row it serves. These figures come from
+`signoff sim signoff/ligaro.toml model -j 3` on the design as committed (block figures from the
+extracted array, the controller RTL in Verilator, cal_skip low):
 
-| figure (model) | limit | tt | tt seed 1 | tt seed 2 | ss_hot |
-|---|---|---|---|---|---|
-| ENOB at -1 dBFS, no full-scale correction | at least 9.2 bits after calibration | 9.03 | 8.97 | 9.01 | 9.00 |
-| largest DNL, ramp with noise off | at most 0.6 LSB | 0.44 | 0.48 | 0.55 | 0.41 |
-| missing codes | 0 | 0 | 0 | 0 | 0 |
-| largest stored-minus-true weight error, C2 to C7 | | -0.23 LSB (C2) | -0.26 LSB (C2) | -0.21 LSB (C4) | -0.21 LSB (C2) |
+| figure (model) | limit | tt | ss_hot | ss_cold | ff_cold | tt, 8 mismatch seeds |
+|---|---|---|---|---|---|---|
+| ENOB at -1 dBFS, 4.9 MHz, 8,192 points | at least 9.2 bits | 9.37 | 9.28 | 9.45 | 9.40 | 9.35 to 9.45 |
+| largest DNL, ramp with noise off | at most 0.6 LSB | 0.45 | 0.45 | 0.45 | 0.48 | 0.45 to 0.59 |
+| missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| calibration length | at most 2000 cycles | 1906 | 1906 | 1906 | 1906 | 1906 |
+| codes at -99.9 and +99.9 % of full scale | 0 and 1023 (plan's review) | 0, 1022 | 0, 1022 | 0, 1022 | 0, 1022 | 0 to 5, 1018 to 1023 |
 
-With the same tt parameters and ideal weights the model gives 9.51 bits, so the nominal weights
-cost about half a bit, mostly because the LSB segment is 4.2 % light.
+The stretch row `enob_stretch` (9.5 bits) is missed at every corner, by 0.05 to 0.22 bit. With
+the nominal weights (cal_skip high) the same bench gave 9.03 bits at tt before the calibration was
+built, and 9.51 with ideal weights, so calibration recovers most of the half bit that the LSB
+segment, 4.2 % light, and the MSB weights cost. The end codes miss by one code without mismatch:
+weights scaled to 511.5 give a gain of 511.5/512, so code 1023 needs +99.95 % of full scale
+(design notes, Model), and the comparator offset shifts every code under mismatch. The row stays
+in `signoff/pending`.
 
 ## Files
 
