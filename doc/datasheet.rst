@@ -85,7 +85,7 @@ measures the six MSB capacitors C7 to C2 against the smaller ones, alternately o
 mirrored N side, so that the comparator's offset cancels. Each shot resets the top plates to
 vcal, flips one capacitor against the smaller ones and converts the residue with the LSB segment
 in a window of plus and minus 11.75 LSB. The weights are stored with 4 fractional bits and scaled
-so that all eleven add up to 511.5 LSB, and cal_done rises 1,905 cycles (11.9 us) after the
+so that all eleven add up to 511.5 LSB, and cal_done rises 1,906 cycles (11.9 us) after the
 release (logic bench, controller RTL). Codes are valid from the first valid pulse after cal_done. The sampling input is not
 used during calibration, so the driver may be live. With cal_skip high the controller skips the
 measurement, keeps cal_done low and converts with the nominal weights; its first sampling instant

@@ -241,7 +241,7 @@ Weight registers missing from the activity
    word by name, ``measure/vcd.tcl`` reads the escaped word names (``\msb_weight[0] [12:0]``),
    and ``flow/routed_power.tcl`` maps word w, bit b to the register that synthesis made of the
    flattened array, ``msb_weight[(words - 1 - w) * width + b]``, word 0 at the top as
-   ``1_1_yosys_canonicalize.rtlil`` shows. 318 of the 321 registers then take their activity
+   ``1_1_yosys_canonicalize.rtlil`` shows. 318 of the 321 registers then took their activity
    from the VCD.
 
 Controller power over the limit with the calibration RTL (open, fourth attempt)
@@ -271,8 +271,9 @@ Outputs to the macro late again with the calibration RTL
    sequencer's, then drive 32 buffers each against the library's fanout limit of 8, which the
    flow reports (with a buffer every 200 um the weights' root did too); slew and capacitance
    stay within their limits. The ``sg13g2_buf_8`` tree
-   costs power: the power bench gave 1260 uW with three levels of it, against 1182 uW with the
-   ``sg13g2_buf_4`` tree.
+   costs power: the power bench gave 1260 uW with three levels of it and 1200.2 uW with two,
+   against 1182 uW with the ``sg13g2_buf_4`` tree. In the design as committed the clock buffers
+   draw 294 uW and the 34 registers clocked every cycle 346 uW.
 
 Scaling write and weight sums missed setup
    With the faster tree the slow corner missed setup inside the controller: by 0.11 ns from a
@@ -282,6 +283,16 @@ Scaling write and weight sums missed setup
    product's first step. The sums below a weight are used only at the next write, a shot or more
    after the last write they add, and the total is now loaded a cycle later, so the constraints
    give the weights two cycles to these sums. Calibration takes 1,906 cycles (logic bench).
+
+Output cell counted twice in the co-simulation
+   With the routed controller's outputs taken at the port, which has no buffer any more, the
+   co-simulation still drove the analog macro through a transistor ``sg13g2_buf_2`` for each
+   line, so convert launched the DAC 1.64 ns after the falling edge at ss_hot and ss_cold,
+   against the 1.5 ns of dac_launch (``signoff sim signoff/ligaro.toml convert -j 4``). The
+   bridge now drives each line directly, scaled to the controller's supply so that the lines
+   still follow a supply ramp, which gave 1.548 ns at ss_hot. The clock also passed a transistor
+   input cell before the bridge, which the routed tree does not have either, since its delay
+   counts from the clk port. Without it the launch is 1.377 ns at ss_hot.
 
 Calibration
 -----------

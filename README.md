@@ -58,9 +58,9 @@ only convert at ss_hot and ss_cold has been run so far. Rows that are not met or
 | LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
 | largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
 | analog macro power at 10 MS/s (power) | | 150.6 uW (VDD 128.3, VREF 22.3) | | | |
-| analog macro and routed controller at 10 MS/s (power) | total at most 800 uW | 1777 uW (missed), controller 1626.5 uW | | | |
+| analog macro and routed controller at 10 MS/s (power) | total at most 800 uW | 1200.2 uW (missed), controller 1049.6 uW | | | |
 | failed checks of the logic bench, controller RTL around the model in Icarus (logic) | 0 | 0 | | | |
-| calibration from reset release to cal_done, RTL (logic) | at most 2000 cycles | 1760 | | | |
+| calibration from reset release to cal_done, RTL (logic) | at most 2000 cycles | 1906 | | | |
 
 The equaliser clears the preamplifier before every decision, so the comparator no longer carries
 the large early decisions into the late ones, and the converter meets its line error at every
@@ -78,10 +78,11 @@ because each conversion ends with the top plates near the 0 V at which they were
 row misses, and the remedy lies in the comparator's input (design notes, Sampler).
 
 The crossings of the specification's ranges are in `doc/crossings.rst`. The power row misses by
-977 uW with the calibration RTL. The routed controller draws 1626.5 uW in OpenSTA, and the
-ungated clock tree, the 34 registers clocked every cycle and the logic take most of it. The
-routed controller also misses setup at slow by 3.565 ns (design notes, Controller and
-co-simulation).
+400 uW (`signoff sim signoff/ligaro.toml power --corner tt`): the routed controller draws
+1049.6 uW in OpenSTA with the logic bench's activity of every register, of which the 34
+registers clocked every cycle take 346 uW and the clock buffers 294 uW, against the
+controller's share of 650 uW. Four attempts are in the design notes (Controller and
+co-simulation), and the row stays in `signoff/pending`.
 
 ## Controller flow
 
@@ -121,8 +122,9 @@ stays in `signoff/pending` as `clock_fanout` (design notes, Controller and co-si
 
 `make flow` also writes `build/flow/ctrl_delay.spice`, the delay that `spice/ctrl_cosim.spice`
 gives every co-simulated output, one figure a supply: the latest DAC line at its port, 0.938 ns
-at slow. The co-simulation adds the transistor output cells and the clock's input cell, which the
-routed controller does not have, so its outputs come about two buffer delays late.
+at slow. The co-simulation reads the clock at the `clk` port and drives the analog macro from
+the bridge, with no cell on either side, as the routed controller's clock tree takes its port
+directly and its outputs have no port buffer.
 
 The power bench adds the routed controller from OpenSTA at the typical Liberty, with the
 parasitics of the routed design and a VCD of 15 conversion frames after a calibration, which the
