@@ -45,7 +45,7 @@ module ligaro_ctrl_probe (
                 shot_count[shot_target][shot_side]++;
                 $display("ctrl_probe shot C%0d %s %0d residue %.4f LSB at %.1f ns",
                          capacitor(shot_target), shot_side ? "N" : "P",
-                         shot_count[shot_target][shot_side], shot_residue / 16.0, $realtime);
+                         shot_count[shot_target][shot_side], shot_residue / 32.0, $realtime);
                 shot_open = 0;
             end
             if (cosim.ctrl.step == 4'd5 && cosim.ctrl.target < 3'd6) begin
@@ -61,7 +61,7 @@ module ligaro_ctrl_probe (
     always @(negedge ctrl_in[0]) begin
         if (cosim.ctrl.reset_n && cosim.ctrl.weight_write && cosim.ctrl.measuring)
             $display("ctrl_probe measured W%0d %.4f LSB at %.1f ns", cosim.ctrl.weight_select + 2,
-                     cosim.ctrl.weight_value / 16.0, $realtime);
+                     cosim.ctrl.weight_value / 32.0, $realtime);
     end
 
     // Mean residues by side and the stored weights
@@ -70,13 +70,13 @@ module ligaro_ctrl_probe (
             for (int side = 0; side < 2; side++)
                 if (shot_count[target][side] > 0)
                     $display("residue_c%0d_%s_lsb = %.4f", capacitor(target), side ? "n" : "p",
-                             shot_sum[target][side] / (16.0 * shot_count[target][side]));
+                             shot_sum[target][side] / (32.0 * shot_count[target][side]));
         for (int target = 0; target < 6; target++)
             $display("shots_c%0d = %0d", capacitor(target), shot_count[target][0] + shot_count[target][1]);
         for (int i = 0; i < 6; i++)
-            $display("stored_w%0d = %.4f", i + 2, cosim.ctrl.msb_weight[i] / 16.0);
+            $display("stored_w%0d = %.4f", i + 2, cosim.ctrl.msb_weight[i] / 32.0);
         for (int i = 0; i < 5; i++)
-            $display("stored_w%0d = %.4f", i + 8, cosim.ctrl.lsb_weight[i] / 16.0);
+            $display("stored_w%0d = %.4f", i + 8, cosim.ctrl.lsb_weight[i] / 32.0);
     end
 
 endmodule

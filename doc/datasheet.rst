@@ -84,7 +84,7 @@ When rst_n is released the controller waits 448 cycles (2.8 us) for the comparat
 measures the six MSB capacitors C7 to C2 against the smaller ones, alternately on the P and the
 mirrored N side, so that the comparator's offset cancels. Each shot resets the top plates to
 vcal, flips one capacitor against the smaller ones and converts the residue with the LSB segment
-in a window of plus and minus 11.75 LSB. The weights are stored with 4 fractional bits and scaled
+in a window of plus and minus 11.75 LSB. The weights are stored with 5 fractional bits (1/32 LSB) and scaled
 so that all eleven add up to 511.5 LSB, and cal_done rises 1,906 cycles (11.9 us) after the
 release (logic bench, controller RTL). Codes are valid from the first valid pulse after cal_done. The sampling input is not
 used during calibration, so the driver may be live. With cal_skip high the controller skips the

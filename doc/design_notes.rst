@@ -617,3 +617,18 @@ Full-scale ends one code short after scaling to 511.5
    to code 1 and +99.9 % to 1022 in the model with ideal weights and no noise (codes 0 and 1023
    need -99.95 % and +99.95 %). The model bench prints both codes (``code_minus_999``,
    ``code_plus_999``) for the calibration to be judged against.
+
+DNL above 0.6 LSB at two mismatch seeds after calibration
+   After the calibration was built, the model's ramp gave 0.59 LSB at tt without mismatch and
+   0.45 to 0.63 LSB over 8 mismatch seeds, 0.602 and 0.631 at seeds 2 and 3 (``signoff sim
+   signoff/ligaro.toml model --corner tt``), although every stored MSB weight was within 0.05
+   LSB of the true one. The conversion resolves 0.5 LSB inside (C12 and the last decision), so
+   each code edge sits on a threshold up to 0.25 LSB from its ideal place, and with any weights
+   off the nominal grid the ramp's DNL reaches about 0.44 LSB even when the stored weights
+   equal the true ones (a static replay of the search in Python on the bench's tt parameter
+   file, which gives the model's 0.592 from its stored weights). The rest came from the LSB
+   segment: its weights are not measured but scaled, and on a grid of 1/16 LSB they rounded by
+   up to 1/32 LSB (C10 1.9375 for 1.911), which alone lifted the replay to 0.51 LSB. The
+   weights, the residues and the estimate are now held in 1/32 LSB. A model built from that RTL,
+   run on the bench's parameter files of tt and of mismatch seeds 1 to 8, gave 0.44 LSB at tt
+   and 0.44 to 0.52 LSB over the seeds. First attempt on the row.

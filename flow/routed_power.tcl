@@ -20,8 +20,8 @@ read_vcd -scope ctrl_tb/dut $::env(LIGARO_VCD)
 # (cycle[3]$_DFF_PN1_), so the VCD's register bits are put on the Q pins by hand.
 set activity [vcd::activity $::env(LIGARO_VCD) ctrl_tb.dut]
 
-# Synthesis flattens an unpacked array such as msb_weight [6] of 13 bits into one vector with
-# word 0 at the top, as SystemVerilog packs it (the write enable of msb_weight[77:65] decodes a
+# Synthesis flattens an unpacked array such as msb_weight [6] of 14 bits into one vector with
+# word 0 at the top, as SystemVerilog packs it (the write enable of msb_weight[83:70] decodes a
 # weight_select of 0 in 1_1_yosys_canonicalize.rtlil), so the VCD's bit msb_weight[w][b] is
 # the register msb_weight[(words - 1 - w) * width + b]. The testbench dumps every word by name.
 set shape {}

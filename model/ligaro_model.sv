@@ -77,10 +77,10 @@ module ligaro_model;
 
     task automatic print_weights();
         for (int i = 0; i < 6; i++)
-            $display("stored_w%0d %.4f", i + 2, real'(ctrl.msb_weight[i]) / 16.0);
+            $display("stored_w%0d %.4f", i + 2, real'(ctrl.msb_weight[i]) / 32.0);
 `ifdef LIGARO_LSB_WEIGHTS
         for (int i = 0; i < 5; i++)
-            $display("stored_w%0d %.4f", i + 8, real'(ctrl.lsb_weight[i]) / 16.0);
+            $display("stored_w%0d %.4f", i + 8, real'(ctrl.lsb_weight[i]) / 32.0);
 `endif
     endtask
 

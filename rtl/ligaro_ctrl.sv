@@ -25,17 +25,18 @@ module ligaro_ctrl (
 
     localparam int BIAS_START_CYCLES = 448;
 
-    // Weights in 1/16 LSB, W2..W7 = 240, 120, 70, 40, 20, 10 and W8..W12 = 5, 3, 2, 1, 0.5.
+    // Weights in 1/32 LSB, W2..W7 = 240, 120, 70, 40, 20, 10 and W8..W12 = 5, 3, 2, 1, 0.5. On a 1/16 grid
+    // the LSB segment's rounding alone lifted the model's DNL from 0.44 to 0.51 LSB (design notes, Model).
     // They are flat vectors with the first weight in the low bits, because Icarus has no array parameters.
-    localparam logic [77:0] NOMINAL_MSB_WEIGHTS = {13'd160, 13'd320, 13'd640, 13'd1120, 13'd1920, 13'd3840};
-    localparam logic [34:0] NOMINAL_LSB_WEIGHTS = {7'd8, 7'd16, 7'd32, 7'd48, 7'd80};
-    localparam int          LAST_DECISION_WEIGHT = 4;
-    localparam int          MID_SCALE = 512 * 16;
-    localparam int          WEIGHT_SUM = 8184;
+    localparam logic [83:0] NOMINAL_MSB_WEIGHTS = {14'd320, 14'd640, 14'd1280, 14'd2240, 14'd3840, 14'd7680};
+    localparam logic [39:0] NOMINAL_LSB_WEIGHTS = {8'd16, 8'd32, 8'd64, 8'd96, 8'd160};
+    localparam int          LAST_DECISION_WEIGHT = 8;
+    localparam int          MID_SCALE = 512 * 32;
+    localparam int          WEIGHT_SUM = 16368;
 
     // Calibration shots: 10 cycles each, two final decisions of 1/8 LSB
     localparam int          SHOT_LAST_STEP = 9;
-    localparam int          FINAL_DECISION_WEIGHT = 2;
+    localparam int          FINAL_DECISION_WEIGHT = 4;
     localparam int          FINISH = 6;
     localparam int          DIVIDE_STEPS = 16;
     localparam int          MULTIPLY_STEPS = 13;
@@ -79,7 +80,14 @@ module ligaro_ctrl (
     logic       shot_end, target_end, first_shot;
     logic [3:0] last_shot;
 
+    // The step decoded for the falling-edge DAC registers, registered with the step itself: decoded
+    // in their half cycle from the gated sequencer's step it missed setup at slow by 0.06 ns.
+    logic [3:0] step_next;
+    logic       step_setup, step_flip;
+    logic [4:0] search_bit;
+
     assign measuring  = state == MEASURE;
+    assign step_next  = measuring ? (shot_end ? 4'd0 : step + 4'd1) : step;
     assign last_shot  = target == 3'd0 || target == 3'd5 ? 4'd15 : 4'd7;
     assign shot_end   = step == 4'(SHOT_LAST_STEP);
     assign target_end = shot_end && side && shot == last_shot;
@@ -126,6 +134,9 @@ module ligaro_ctrl (
             state      <= WAIT_BIAS;
             wait_count <= '0;
             step       <= '0;
+            step_setup <= 1'b1;
+            step_flip  <= 1'b0;
+            search_bit <= '0;
             shot       <= '0;
             side       <= 1'b0;
             target     <= '0;
@@ -138,8 +149,11 @@ module ligaro_ctrl (
             if (state == WAIT_BIAS)
                 wait_count <= wait_count + 9'd1;
 
+            step       <= step_next;
+            step_setup <= step_next == 4'd0;
+            step_flip  <= step_next == 4'd3;
+            search_bit <= step_next >= 4'd4 && step_next <= 4'd8 ? 5'd1 << (step_next - 4'd4) : 5'd0;
             if (measuring) begin
-                step <= shot_end ? 4'd0 : step + 4'd1;
                 if (shot_end) begin
                     side <= !side;
                     if (side)
@@ -162,11 +176,11 @@ module ligaro_ctrl (
     end
 
     // Weight registers
-    logic [12:0] msb_weight [6];
-    logic [6:0]  lsb_weight [5];
+    logic [13:0] msb_weight [6];
+    logic [7:0]  lsb_weight [5];
     logic        weight_write;
     logic [3:0]  weight_select;
-    logic [12:0] weight_value;
+    logic [13:0] weight_value;
     logic        weight_clk;
 
     sg13g2_lgcp_1 weight_gate (
@@ -178,16 +192,16 @@ module ligaro_ctrl (
     always_ff @(posedge weight_clk or negedge reset_n) begin
         if (!reset_n) begin
             for (int i = 0; i < 6; i++)
-                msb_weight[i] <= NOMINAL_MSB_WEIGHTS[13 * i +: 13];
+                msb_weight[i] <= NOMINAL_MSB_WEIGHTS[14 * i +: 14];
             for (int i = 0; i < 5; i++)
-                lsb_weight[i] <= NOMINAL_LSB_WEIGHTS[7 * i +: 7];
+                lsb_weight[i] <= NOMINAL_LSB_WEIGHTS[8 * i +: 8];
         end else begin
             for (int i = 0; i < 6; i++)
                 if (weight_write && weight_select == 4'(i))
                     msb_weight[i] <= weight_value;
             for (int i = 0; i < 5; i++)
                 if (weight_write && weight_select == 4'(6 + i))
-                    lsb_weight[i] <= weight_value[6:0];
+                    lsb_weight[i] <= weight_value[7:0];
         end
     end
 
@@ -261,33 +275,36 @@ module ligaro_ctrl (
                     dac_n[cycle - 4'd4] <= !comp;
                 end
             end else if (measuring) begin
-                if (step == 4'd0) begin
+                if (step_setup) begin
                     dac_p <= side ? 11'd0 : setup_pattern;
                     dac_n <= side ? setup_pattern : 11'd0;
-                end else if (step == 4'd3) begin
+                end else if (step_flip) begin
                     dac_p <= side ? 11'd0 : flip_pattern;
                     dac_n <= side ? flip_pattern : 11'd0;
-                end else if (step >= 4'd4 && step <= 4'd8) begin
-                    dac_p[step + 4'd2] <= comp;
-                    dac_n[step + 4'd2] <= !comp;
+                end else begin
+                    for (int i = 0; i < 5; i++)
+                        if (search_bit[i]) begin
+                            dac_p[6 + i] <= comp;
+                            dac_n[6 + i] <= !comp;
+                        end
                 end
             end
         end
     end
 
-    // Residue of each shot in 1/16 LSB and in the residue's sign: each search decision with its
+    // Residue of each shot in 1/32 LSB and in the residue's sign: each search decision with its
     // LSB weight and the two final decisions, each two steps after it is taken, from a rising-edge
     // copy of the decision. The final decisions are added in steps 0 and 1 of the next shot, whose
     // side is the other one. Added from the DAC registers the sum loaded their outputs to the
     // macro, and added from the falling-edge decision register it had half a cycle and missed.
-    logic signed [14:0] residue_sum, residue_mean, decision_step, search_step;
+    logic signed [15:0] residue_sum, residue_mean, decision_step, search_step;
     logic               decision_late, decision_high;
-    logic [6:0]         search_weight;
+    logic [7:0]         search_weight;
 
     assign decision_high = step <= 4'd1 ? decision_late ^ !side : decision_late ^ side;
-    assign decision_step = decision_high ? 15'sd2 : -15'sd2;
+    assign decision_step = decision_high ? 16'(FINAL_DECISION_WEIGHT) : -16'(FINAL_DECISION_WEIGHT);
     assign search_weight = lsb_weight[3'(step - 4'd5)];
-    assign search_step = decision_late ^ side ? 15'(search_weight) : -15'(search_weight);
+    assign search_step = decision_late ^ side ? 16'(search_weight) : -16'(search_weight);
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -310,24 +327,24 @@ module ligaro_ctrl (
     logic [2:0] finished;
 
     assign finished = target - 3'd1;
-    assign residue_mean = finished == 3'd0 || finished == 3'd5 ? (residue_sum + 15'sd16) >>> 5
-                                                               : (residue_sum + 15'sd8) >>> 4;
+    assign residue_mean = finished == 3'd0 || finished == 3'd5 ? (residue_sum + 16'sd16) >>> 5
+                                                               : (residue_sum + 16'sd8) >>> 4;
 
     // W(m) = the calibrated weights below it, less the pre-subtracted ones, less the mean residue
-    logic [14:0] lsb_sum, lsb_held, below_sum, below_held;
-    logic signed [15:0] measured_weight;
+    logic [15:0] lsb_sum, lsb_held, below_sum, below_held;
+    logic signed [16:0] measured_weight;
 
     always_comb begin
         lsb_sum = '0;
         for (int i = 0; i < 5; i++)
-            lsb_sum += 15'(lsb_weight[i]);
+            lsb_sum += 16'(lsb_weight[i]);
         case (finished)
             3'd0: below_sum = lsb_held;
-            3'd1: below_sum = lsb_held + 15'(msb_weight[5]);
-            3'd2: below_sum = lsb_held + 15'(msb_weight[5]) + 15'(msb_weight[4]);
-            3'd3: below_sum = lsb_held + 15'(msb_weight[4]) + 15'(msb_weight[3]);
-            3'd4: below_sum = lsb_held + 15'(msb_weight[3]) + 15'(msb_weight[2]);
-            default: below_sum = lsb_held + 15'(msb_weight[3]) + 15'(msb_weight[2]) + 15'(msb_weight[1]);
+            3'd1: below_sum = lsb_held + 16'(msb_weight[5]);
+            3'd2: below_sum = lsb_held + 16'(msb_weight[5]) + 16'(msb_weight[4]);
+            3'd3: below_sum = lsb_held + 16'(msb_weight[4]) + 16'(msb_weight[3]);
+            3'd4: below_sum = lsb_held + 16'(msb_weight[3]) + 16'(msb_weight[2]);
+            default: below_sum = lsb_held + 16'(msb_weight[3]) + 16'(msb_weight[2]) + 16'(msb_weight[1]);
         endcase
     end
 
@@ -355,10 +372,10 @@ module ligaro_ctrl (
     logic [15:0]        remainder, remainder_doubled;
     logic [12:0]        quotient;
     logic               quotient_bit;
-    logic [12:0]        scaled_weight;
-    logic [25:0]        product;
-    logic [12:0]        correction;
-    logic signed [14:0] corrected;
+    logic [13:0]        scaled_weight;
+    logic [26:0]        product;
+    logic [13:0]        correction;
+    logic signed [15:0] corrected;
 
     always_comb begin
         weight_total = 16'(lsb_held);
@@ -366,7 +383,7 @@ module ligaro_ctrl (
             weight_total += 16'(msb_weight[i]);
     end
 
-    assign excess = $signed({1'b0, total_held}) - 17'sd8184;
+    assign excess = $signed({1'b0, total_held}) - 17'(WEIGHT_SUM);
     assign remainder_doubled = remainder << 1;
     assign quotient_bit = remainder_doubled >= total_held;
     assign multiplying = state == SCALE && scale_step > 5'(DIVIDE_STEPS + 2);
@@ -396,19 +413,19 @@ module ligaro_ctrl (
     end
 
     assign scaled_weight = scaled < 4'd6 ? msb_weight[scaled[2:0]]
-                         : scaled < 4'd11 ? 13'(lsb_weight[3'(scaled - 4'd6)]) : 13'd0;
+                         : scaled < 4'd11 ? 14'(lsb_weight[3'(scaled - 4'd6)]) : 14'd0;
 
     // quotient bits from the top, one a cycle; the write in the last step takes the finished product
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
         if (!reset_n)
             product <= '0;
         else if (multiplying && multiply_step < 4'(MULTIPLY_STEPS))
-            product <= (multiply_step == 4'd0 ? 26'd0 : product << 1)
-                     + (quotient[4'd12 - multiply_step] ? 26'(scaled_weight) : 26'd0);
+            product <= (multiply_step == 4'd0 ? 27'd0 : product << 1)
+                     + (quotient[4'd12 - multiply_step] ? 27'(scaled_weight) : 27'd0);
     end
     // The weight being scaled is held from the product's first step, so that the write does not
     // run through the eleven-way select as well: that path missed setup at slow by 0.11 ns.
-    logic [12:0] scaled_held;
+    logic [13:0] scaled_held;
 
     always_ff @(posedge sequencer_clk or negedge reset_n) begin
         if (!reset_n)
@@ -417,7 +434,7 @@ module ligaro_ctrl (
             scaled_held <= scaled_weight;
     end
 
-    assign correction = 13'((product + 26'd32768) >> 16);
+    assign correction = 14'((product + 27'd32768) >> 16);
     assign corrected = excess_negative ? $signed({2'b0, scaled_held}) + $signed({2'b0, correction})
                                        : $signed({2'b0, scaled_held}) - $signed({2'b0, correction});
 
@@ -429,11 +446,11 @@ module ligaro_ctrl (
         if (measuring && step == 4'd2 && first_shot && target != 3'd0) begin
             weight_write  = 1'b1;
             weight_select = 4'(3'd5 - finished);
-            weight_value  = measured_weight < 0 ? 13'd0 : measured_weight > 16'sd8191 ? 13'h1fff : 13'(measured_weight);
+            weight_value  = measured_weight < 0 ? 14'd0 : measured_weight > 17'sd16383 ? 14'h3fff : 14'(measured_weight);
         end else if (multiplying && multiply_step == 4'(MULTIPLY_STEPS)) begin
             weight_write  = 1'b1;
             weight_select = scaled;
-            weight_value  = corrected < 0 ? 13'd0 : corrected > 15'sd8191 ? 13'h1fff : 13'(corrected);
+            weight_value  = corrected < 0 ? 14'd0 : corrected > 16'sd16383 ? 14'h3fff : 14'(corrected);
         end
     end
 
@@ -463,11 +480,11 @@ module ligaro_ctrl (
     logic [9:0]         code;
 
     for (genvar i = 0; i < 6; i++) begin : msb_terms
-        assign term[i] = decisions[i] ? -$signed({5'd0, msb_weight[i]}) : $signed({5'd0, msb_weight[i]});
+        assign term[i] = decisions[i] ? -$signed({4'd0, msb_weight[i]}) : $signed({4'd0, msb_weight[i]});
     end
 
     for (genvar i = 0; i < 5; i++) begin : lsb_terms
-        assign term[6 + i] = decisions[6 + i] ? -$signed({11'd0, lsb_weight[i]}) : $signed({11'd0, lsb_weight[i]});
+        assign term[6 + i] = decisions[6 + i] ? -$signed({10'd0, lsb_weight[i]}) : $signed({10'd0, lsb_weight[i]});
     end
 
     assign term[11] = decisions[11] ? -18'(LAST_DECISION_WEIGHT) : 18'(LAST_DECISION_WEIGHT);
@@ -481,8 +498,8 @@ module ligaro_ctrl (
     // Code = floor(estimate + 512), limited to 0..1023
     assign offset_estimate = estimate + 18'(MID_SCALE);
     assign code = offset_estimate < 0 ? 10'd0
-                : offset_estimate > 18'sd16383 ? 10'd1023
-                : offset_estimate[13:4];
+                : offset_estimate > 18'sd32767 ? 10'd1023
+                : offset_estimate[14:5];
 
     // Output register, loaded at the end of cycle 3. Valid then starts 16.5 cycles after the
     // sampling instant, so a reader can take the first valid pulse a frame or more after it.

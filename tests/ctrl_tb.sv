@@ -83,7 +83,7 @@ module ctrl_tb;
     endfunction
 
     function automatic real stored_weight(input int index);
-        return index < 6 ? dut.msb_weight[index] / 16.0 : dut.lsb_weight[index - 6] / 16.0;
+        return index < 6 ? dut.msb_weight[index] / 32.0 : dut.lsb_weight[index - 6] / 32.0;
     endfunction
 
     function automatic real offset_lsb();
@@ -180,7 +180,7 @@ module ctrl_tb;
         #0.001 check(sample_fall == comp_en_rise, "comp_en rises as sample falls");
     end
 
-    // The estimate in 1/16 LSB from the twelve decisions and the weights in use
+    // The estimate in 1/32 LSB from the twelve decisions and the weights in use
     int frame_estimate = 0;
     int frame_decision = 0;
     bit compared = 1'b0;
@@ -190,7 +190,7 @@ module ctrl_tb;
     always @(negedge clk) if (checking && compared) begin
         int weight;
         weight = frame_decision < 6 ? dut.msb_weight[frame_decision]
-               : frame_decision < 11 ? dut.lsb_weight[frame_decision - 6] : 4;
+               : frame_decision < 11 ? dut.lsb_weight[frame_decision - 6] : 8;
         frame_estimate += comp ? -weight : weight;
         frame_decision++;
     end

@@ -222,7 +222,7 @@ decisions over C8 to C12 and two final decisions of 1/8 LSB each, a window of pl
 | capacitors added to the residue | C8..C12 | C7..C12 | C6..C12 | C5, C6, C8..C12 | C4, C5, C8..C12 | C3..C5, C8..C12 |
 
 W(m) is the sum of the calibrated weights that the flip added, less the mean residue, and is
-stored with 4 fractional bits. Once C2 is stored, every weight, the LSB segment's included, is
+stored with 5 fractional bits (1/32 LSB). Once C2 is stored, every weight, the LSB segment's included, is
 multiplied by 511.5 over the sum of all eleven, from a quotient found bit by bit in 16 cycles
 and a product built by shift and add over 13 cycles a weight, and cal_done rises 1,906 cycles
 (11.9 us) after reset release (logic bench). For example, a LSB segment 5 % light makes
@@ -230,11 +230,13 @@ every measured MSB weight 5 % heavy, so the sum comes to about 538 LSB before th
 plus and minus full scale would not reach the end codes. With cal_skip high the controller keeps
 the nominal weights and converts 6 edges after reset release.
 
-Over 100 mismatch draws of the model (`make cal-study`, capacitor mismatch of 0.4 % a unit, the
-LSB segment up to 5 % light, comparator offsets up to 6 mV of either sign and 0.2 to 0.26 LSB of
-comparator noise at the input) every stored weight is within 0.036 to 0.046 LSB rms of the model's
-weights scaled to 511.5, and the largest error is 0.133 LSB. The weights of C8 to C12 are held
-to about 0.02 LSB rms by the 1/16 LSB grid alone.
+Over 100 mismatch draws of the model (`make cal-study DRAWS=100`, capacitor mismatch of 0.4 % a
+unit, the LSB segment up to 5 % light, comparator offsets up to 6 mV of either sign and 0.2 to
+0.26 LSB of comparator noise at the input) every stored MSB weight is within 0.032 to 0.041 LSB
+rms of the model's weights scaled to 511.5, and the largest error is 0.158 LSB. The weights of C8
+to C12, which are scaled but not measured, are within 0.010 to 0.018 LSB rms; on the earlier grid
+of 1/16 LSB they were within 0.013 to 0.026, and that rounding raised the model's DNL (design
+notes, Model).
 
 ## Real-number model
 
