@@ -129,7 +129,9 @@ XCw_sample sample 0 cparasitic C=15f
 .option itl1=1000 reltol=1e-3
 
 .save v(top_p) v(top_n) v(bp_p2) v(bp_n2) v(top_rst_p) v(top_rst_n) v(vmid) v(xdac.bridge_p) v(xdac.bridge_n) i(vdd) i(vref_src)
-.tran 1n {tstop} 0 2n
+* A largest step of 0.5 ns: with 2 ns the run at tt stopped at 4.01 us, a track start, with 'timestep too
+* small' at vref (design notes, Sampler).
+.tran 1n {tstop} 0 0.5n
 
 .csparam frame_cs = {frame}
 .csparam tfirst_cs = {tfirst}

@@ -181,3 +181,68 @@ and the three after it were 663, the right code. The wait of 336 cycles is there
 ss_cold when the supply ramps slowly, which is the case of the plan's review finding 6. A longer
 wait, or a wait released by the bias itself, is needed before the calibration is built. It is
 listed in ``signoff/pending`` (``startup_crossing``). The run took about 40 minutes.
+
+Calibration on the whole circuit at tt
+--------------------------------------
+
+Command: ``make calibration-whole CORNER=tt``. It runs the model bench at tt without mismatch into
+``build/crossings/calibration_model_tt``, then ``signoff sim crossings/crossings.toml
+calibration_whole --corner tt --out build/crossings/calibration_whole_tt``
+(``benches/calibration_whole.sp``). The deck is the analog macro with the extracted array and the
+controller RTL co-simulated in Icarus through ``benches/ctrl_probe.sv``, a copy of the
+co-simulation wrapper that also prints each shot's residue and each stored weight. VDD, VREF and
+the inputs ramp up in 1 us, rst_n is released at 90 % of VDD, calibration runs, and four frames
+convert +30 % of full scale. The post script compares the stored weights with the model's at the
+same corner (row ``calibration_weight_agreement``, at most 0.25 LSB) and prints the residues of
+each capacitor on both sides next to the model's expectation. The transistor run has no noise
+source, so every shot of a capacitor gives the same residue. A run takes about 65 minutes on one
+core.
+
+First run, on the commit that added the bench (calibration resets of minimum width, weights in
+1/16 LSB): the residues of C4, C3 and C2 sat at the window's edge, -11.75 LSB, the measured
+weights before scaling were W7 to W3 11.5, 25.6, 57.1, 106.0 and 186.4 LSB, the scaling was held
+to its limit of an eighth, and the stored W2 came out 85.9 LSB above the model's. The codes after
+calibration were 724 for an input whose code is 665. The cause, a top-plate reset too weak to
+settle each shot's setup step, and its fix are in the design notes (Calibration).
+
+Second run, on commit 3f8df56 (calibration resets of 4 um, weights in 1/16 LSB): calibration
+ended 1,906 cycles after the release, and the four codes were all 665. The row
+``calibration_weight_agreement`` is met, with 0.125 LSB (W4 and W5).
+
+.. list-table:: Stored weights, transistors against the model at tt (LSB)
+   :header-rows: 1
+
+   * - weight
+     - W2
+     - W3
+     - W4
+     - W5
+     - W6
+     - W7
+   * - transistors
+     - 240.3125
+     - 119.9375
+     - 70.0000
+     - 40.3125
+     - 20.1250
+     - 10.0625
+   * - model
+     - 240.2500
+     - 119.8750
+     - 70.1250
+     - 40.1875
+     - 20.0625
+     - 10.0625
+
+The residues were the same on the P and the N side for every capacitor: 0.75 LSB for C7, C6, C5
+and C2 and 1.25 LSB for C4 and C3, where the model expects 0.97, 1.03, 1.03, 0.97, 1.17 and 1.36
+LSB from the weights of its parameter file. Without noise each shot resolves the residue only to
+the search's last step with the two final decisions, a quarter of an LSB, so the transistor
+figures are those values on that grid; the model's calibration averages its comparator noise
+below it. The stored LSB segment (C8 to C12) differs from the model's by at most 1/16 LSB.
+
+The bias-settling measure of the deck gives no valid figure in either run: it asks for vbp within
+5 mV of its final value, and vbp ripples by 8.7 mV while the comparator runs, so the measure
+found its last excursion, at 12.5 us, rather than the start-up. The first sampling instant came
+2,810 ns after the release (450 cycles). Calibration is recorded at tt only; the other corners
+have not been run.

@@ -98,14 +98,61 @@ of VDD needed 2.55 us (recorded in the crossings, outside CI).
 Results
 -------
 
-SECTION_RESULTS
+Every row of the specification and of the project's own, from the CI run named in the table's
+caption: transistor simulations of the schematic leaf cells with the DAC core drawn and
+extracted, the real-number model with its parameters from the same block decks, and the
+controller's RTL and routed netlist. A row marked missed is open in the project's pending list
+with its reason; a stretch row gates nothing.
+
+.. include:: datasheet_table.rst
 
 Power and area
 --------------
 
-SECTION_POWER
+At tt and 10 MS/s the power bench gives 1411.8 uW (CI run of commit RUNCOMMIT), against the
+specification's 800 uW, which it misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - power
+     - source
+   * - analog macro, VDD
+     - 134.1 uW
+     - schematic leaf cells with the extracted DAC core, 15 frames
+   * - analog macro, VREF
+     - 22.2 uW
+     - same run
+   * - controller
+     - 1255.5 uW
+     - routed netlist in OpenSTA, typical Liberty, routed parasitics, register activity from the
+       logic bench after a calibration; the combinational activity is OpenSTA's propagation
+
+Of the controller's figure, the 34 registers clocked every cycle and the clock tree take about
+630 uW, and the estimate's twelve-term sum about 370 uW in OpenSTA's propagated activity, a
+figure likely pessimistic that no gate-level simulation has checked.
+
+The controller occupies 77,424 um2 of standard cells on a die of 500.3 um square (36 %,
+``make flow``). The drawn DAC core measures 13,858 um2; the other analog cells exist as
+schematics only and have no layout.
 
 Plots
 -----
 
-SECTION_PLOTS
+From the model at tt in the CI run (the model's parameters from the block decks on the extracted
+array, calibration on):
+
+.. image:: model_spectrum.png
+   :alt: Spectrum of the 8,192-point tone at 4.9 MHz and -1 dBFS
+
+.. image:: model_dnl_inl.png
+   :alt: DNL and INL from the ramp with 512 hits a code
+
+.. image:: model_weights.png
+   :alt: Stored minus true weights over the mismatch seeds
+
+The drawn DAC core, from the GDS that ``layout/cdac.tcl`` draws:
+
+.. image:: cdac_layout.png
+   :alt: Drawn DAC core

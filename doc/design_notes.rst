@@ -116,6 +116,15 @@ Measurement scripts accepted nan
    Tcl's ``string is double`` accepts nan and inf, so a failed simulation could have passed a
    garbled record to the SFDR. The wrdata reader and ``sfdr::check`` refuse both.
 
+Sampler bench stopped at tt with the wider calibration resets
+   In the CI run of commit 7f753c6 the sampler bench at tt stopped at 4.01 us, the rising edge
+   of sample that starts the 40th track, with 'timestep too small' at vref, and the row had no
+   value; the other three corners ran. The run had not been repeated at tt since the top-plate
+   and bridge resets of the drawn core were widened to 4 um. Rerun alone, it stopped at the
+   same instant. A largest step of 0.5 ns instead of 2 ns, and alternatively a 1 Tohm shunt at
+   every node, each ran to the end (reltol 1e-4 without the bench's 1e-3, and trtol 1, were
+   stopped unfinished). The bench now takes the 0.5 ns step and adds no element.
+
 Drivers
 -------
 
@@ -293,6 +302,29 @@ Output cell counted twice in the co-simulation
    still follow a supply ramp, which gave 1.548 ns at ss_hot. The clock also passed a transistor
    input cell before the bridge, which the routed tree does not have either, since its delay
    counts from the clk port. Without it the launch is 1.377 ns at ss_hot.
+
+Controller power rose with the weights in 1/32 LSB (open)
+   The CI run of commit 7f753c6 gave 1411.8 uW at tt in the power bench (analog macro 156.2 uW,
+   controller 1255.5 uW), 211.6 uW more than with the weights in 1/16 LSB. Summed by cell from
+   OpenSTA on that run's routed design and activity, the 356 registers draw 495.8 uW, the clock
+   buffers 288.8 uW and the combinational cells 422.8 uW, of which 370 uW lie in the cone from the
+   decision snapshot and the weight registers to the code: the twelve-term sum of the estimate,
+   now a bit wider on every term. The snapshot changes once a frame, but OpenSTA propagates
+   transition densities through that tree of adders as if its inputs switched independently, so
+   its figure for the sum is likely pessimistic; a gate-level simulation with delays would tell,
+   and none has been run. Accumulating the estimate one decision a cycle would need 18 more registers clocked
+   every cycle, about 10 uW each, so it was not tried. The DNL row needs the finer grid, and the
+   power row stays open.
+
+DAC registers missed setup from the sequencer's step
+   With the weights in 1/32 LSB the routed controller missed setup at slow by 0.057 ns (``make
+   flow``, then ``signoff sim signoff/ligaro.toml flow``). The path ran from the sequencer's
+   ``step`` register, whose gated clock arrives 1.35 ns after the edge at the port, through the
+   decode of the shot's setup, flip and search steps into the falling-edge DAC registers, half a
+   cycle later. The RTL change had not touched it; the placement moved it by 0.1 ns. The three
+   decodes are now registers loaded with ``step`` from its next value, so the DAC registers
+   read one flag each. The next flow met setup at slow by 0.034 ns, the worst paths now being
+   the DAC lines to their ports.
 
 Calibration
 -----------

@@ -20,69 +20,56 @@ later in the search, and the controller measures its own MSB capacitor weights a
 
 ## Results
 
-Every figure below is from a transistor simulation of the schematic leaf cells with the DAC core
-(`cdac`) drawn and extracted, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold
-(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), nominal capacitors and no mismatch unless a row says
-otherwise. They come from `signoff sim signoff/ligaro.toml BENCH` runs of each bench at its
-corners on the design as committed, and `signoff run` in CI runs the same benches. The convert
-rows were run with the co-simulated controller's delay estimated from the kit's Liberty of each
-corner. The co-simulation now takes the routed delays (see Controller flow below), and with them
-only convert at ss_hot and ss_cold has been run so far. Rows that are not met or not built yet are listed in
-`signoff/pending`.
+Every figure below comes from the CI run of commit RUNCOMMIT (`.ci/run` on a clean clone, which
+runs `signoff run signoff/ligaro.toml` after the tests), from transistor simulations of the
+schematic leaf cells with the DAC core (`cdac`) drawn and extracted, at tt (1.2 V, 27 C), ss_hot
+(1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), nominal capacitors and no
+mismatch unless a row says otherwise. The model rows come from the real-number model with its
+parameters from the same block decks, and the controller rows from its RTL and its routed
+netlist. The datasheet (`doc/datasheet.rst`) carries every row of the run. Rows that are not met
+or not built yet are listed in `signoff/pending`.
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| line error, four DC inputs (convert) | at most 4 LSB | 0.30 | 1.80 | 1.80 | 0.30 |
-| codes at -90, -30, +30, +90 % (convert) | | 52, 358, 665, 971 | 51, 360, 663, 972 | 51, 360, 663, 972 | 52, 358, 665, 971 |
+| line error, four DC inputs (convert) | at most 4 LSB | 0.6 | 1.8 | 1.395 | 0.6 |
 | codes at -100 and +100 % (convert) | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | 0, 1023 |
-| bridge-node margin to -0.1 V and VDD + 0.1 V (convert) | at least 0 V | 0.23 | 0.11 | 0.11 | 0.34 |
-| DAC switch gates after the falling clock edge (convert) | at most 1.5 ns | 1.21 | 1.78 (missed) | 1.77 (missed) | 0.86 |
-| driver inputs after the falling clock edge (convert) | | 0.98 ns | 1.42 ns | 1.40 ns | 0.70 ns |
-| worst DAC residue at an evaluation edge (convert) | | 1.4 LSB | 7.5 LSB | 9.2 LSB | 0.8 LSB |
-| sampler SFDR, 4.9 MHz, 2.0 Vppd, comparator on the top plates (sampler) | at least 66 dB | 42.5 (missed) | 43.0 (missed) | 51.9 (missed) | 40.8 (missed) |
-| top-plate capacitance (sampler) | | 545 fF | 594 fF | 594 fF | 497 fF |
-| largest held gate voltage of a sampler device (bootstrap_stress) | at most 1.32 V | 1.21 | | | 1.334 (missed) |
-| lowest boosted gate drive over the input range (bootstrap_stress) | at least 0.75 V | 0.96 | 0.88 | 0.88 | 1.03 |
-| DAC time constant, C2 and C8 (dac_step) | at most 250 ps | 93, 56 | 215, 259 (missed) | 183, 236 | 56, 24 |
+| model against transistors, four DC inputs (convert) | | 0 LSB | 1 LSB | 1 LSB | 0 LSB |
+| DAC switch gates after the falling clock edge (convert) | at most 1.5 ns | 0.911 | 1.405 | 1.408 | 0.623 |
+| bridge-node margin (convert) | at least 0 V | 0.239 | 0.115 | 0.114 | 0.346 |
+| ENOB at -1 dBFS, 4.9 MHz, after calibration (model) | at least 9.2 bits | 9.39 | 9.29 | 9.44 | 9.45 |
+| sampler SFDR, 4.9 MHz, 2.0 Vppd (sampler) | at least 66 dB | 98.7 | 93.8 | 81.0 | 102.6 |
+| largest held gate voltage of a sampler device (bootstrap_stress) | at most 1.32 V | 1.212 | 1.096 | 1.093 | 1.334 (missed) |
+| lowest boosted gate drive (bootstrap_stress) | at least 0.75 V | 0.960 | 0.876 | 0.877 | 1.035 |
+| DAC time constant (dac_step) | at most 250 ps | 94 | 262 (missed) | 239 | 57 |
 | smallest break-before-make gap (bpdrv) | at least 30 ps | 81 | 131 | 139 | 54 |
 | slowest driver launch (bpdrv) | at most 500 ps | 280 | 446 | 451 | 183 |
-| comparator input noise, estimated from .noise (comparator_noise) | at most 586 uV rms | 300 | 390 | 273 | 258 |
-| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.204 | 0.259 (missed) | 0.177 | 0.182 |
+| comparator input noise, from .noise (comparator_noise) | at most 586 uV rms | 300 | 390 | 273 | 258 |
+| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.210 | 0.267 (missed) | 0.178 | 0.187 |
 | wrong late decisions after large residues (comparator_recovery) | 0 | 0 | 0 | 0 | 0 |
-| comparator hold errors at half an LSB (comparator_hold) | 0 | 0 | 0 | 0 | 0 |
-| comparator decision time at half an LSB (comparator_hold) | | 0.81 ns | 1.29 ns | 1.60 ns | 0.51 ns |
-| latch, equaliser, preamplifier and bias power (comparator_hold) | | 33, 15, 55 uW | 26, 11, 67 uW | 24, 11, 21 uW | 42, 20, 63 uW |
+| comparator hold errors (comparator_hold) | 0 | 0 | 0 | 0 | 0 |
 | bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 546 | 589 | 1173 | 391 |
 | preamplifier tail current (startup) | 15 to 58 uA | 40.8 | 54.3 | 16.5 | 41.9 |
-| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.73 to 5.83 mV (2 missed) | | | |
-| LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.018 | | | |
-| largest MSB weight error over 8 mismatch seeds (dac_weights) | | 0.34 LSB | | | |
-| analog macro power at 10 MS/s (power) | | 150.6 uW (VDD 128.3, VREF 22.3) | | | |
-| analog macro and routed controller at 10 MS/s (power) | total at most 800 uW | 1200.2 uW (missed), controller 1049.6 uW | | | |
-| failed checks of the logic bench, controller RTL around the model in Icarus (logic) | 0 | 0 | | | |
-| calibration from reset release to cal_done, RTL (logic) | at most 2000 cycles | 1906 | | | |
 
-The equaliser clears the preamplifier before every decision, so the comparator no longer carries
-the large early decisions into the late ones, and the converter meets its line error at every
-corner. At the slow corners the DAC moved 1.78 ns after the falling clock edge with the Liberty
-estimate of the controller, later than its 1.5 ns budget, and the slower preamplifier left the
-late steps less settled, so the codes there moved by up to two LSB within the redundancy. With
-the routed controller's delays the DAC moves within the budget at both slow corners. The
-20 MS/s stretch row (convert_fast at 320 MHz, tt) misses on the merged design with the extracted
-core, at 4.202 LSB in the CI run of commit 4f30fec; it gates nothing.
+| figure (bench), tt | limit | result |
+|---|---|---|
+| ENOB over 8 mismatch seeds (model) | at least 9.2 bits | 9.38 to 9.47 |
+| largest DNL over 8 mismatch seeds, ramp with 512 hits a code (model) | at most 0.6 LSB | 0.44 to 0.52 |
+| missing codes over 8 mismatch seeds (model) | 0 | 0 |
+| ENOB, stretch (model) | at least 9.5 bits | 9.29 to 9.45 over the corners (missed, stretch) |
+| line error at 20 MS/s, 320 MHz (convert_fast) | at most 4 LSB (stretch) | 1.502 |
+| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.73 to 5.83 mV (2 missed) |
+| LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.004 to 0.014 |
+| calibration from reset release to cal_done (logic) | at most 2000 cycles | 1906 |
+| failed checks of the logic bench (logic) | 0 | 0 |
+| unknown outputs after reset (logic) | 0 | 0 |
+| setup and hold slack, routed controller, worst corner (flow) | at least 0 | 0.034 ns, 0.075 ns |
+| route violations (flow) | 0 | 0 |
+| analog macro and routed controller at 10 MS/s (power) | at most 800 uW | 1411.8 uW (missed): analog 156.2, controller 1255.5 |
 
-The sampler's SFDR row reads the held top-plate difference, and with the real comparator on the
-top plates the preamplifier pair's input capacitance changes as one of its devices turns off, so
-the held samples carry a third harmonic. The converted codes do not follow it to first order,
-because each conversion ends with the top plates near the 0 V at which they were sampled, but the
-row misses, and the remedy lies in the comparator's input (design notes, Sampler).
-
-The crossings of the specification's ranges are in `doc/crossings.rst`. The power row misses by
-400 uW (`signoff sim signoff/ligaro.toml power --corner tt`): the routed controller draws
-1049.6 uW in OpenSTA with the logic bench's activity of every register, of which the 34
-registers clocked every cycle take 346 uW and the clock buffers 294 uW, against the
-controller's share of 650 uW. Four attempts are in the design notes (Controller and
-co-simulation), and the row stays in `signoff/pending`.
+The missed rows are in `signoff/pending` with their reasons: the power, the held gate voltage at
+ff_cold, the DAC time constant and the comparator noise at ss_hot, and the comparator offset over
+mismatch. The design notes (`doc/design_notes.rst`) keep each failure met on the way with its
+cause and fix, and the crossings of the specification's ranges are in `doc/crossings.rst`.
 
 ## Controller flow
 
@@ -91,20 +78,20 @@ co-simulation), and the row stays in `signoff/pending`.
 builds it before the sign-off. The flow repairs the slow and fast Liberty corners with a 5 %
 derate. Each routed corner is then timed in a session of its own by `flow/routed_timing.tcl`,
 with the design extracted afresh and its RC moved by 11 % towards the corner. The `flow` bench
-reads those reports. The last `make flow` on this machine took 431 s on 4 cores.
+reads those reports. The last `make flow` on this machine took 349 s on 4 cores.
 
 | figure (flow bench, routed, 5 % derate) | limit | slow (1.08 V, 125 C) | typical (1.2 V, 25 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|---|
-| setup slack | at least 0 | 0.050 ns | 0.407 ns | 0.606 ns |
-| hold slack | at least 0 | 0.247 ns | 0.139 ns | 0.074 ns |
-| clock edge to `sample` | at most 1.0 ns | 0.943 ns | 0.593 ns | 0.394 ns |
-| clock edge to `cal_reset` | at most 1.0 ns | 0.842 ns | 0.532 ns | 0.353 ns |
-| clock edge to `comp_en` | at most 1.0 ns | 0.864 ns | 0.546 ns | 0.362 ns |
-| clock edge to the DAC lines | at most 1.0 ns | 0.938 ns | 0.581 ns | 0.379 ns |
-| clock edge to `data`, `valid`, `cal_done` | | 1.759 ns | 1.122 ns | 0.747 ns |
+| setup slack | at least 0 | 0.034 ns | 0.393 ns | 0.596 ns |
+| hold slack | at least 0 | 0.249 ns | 0.140 ns | 0.075 ns |
+| clock edge to `sample` | at most 1.0 ns | 0.953 ns | 0.604 ns | 0.404 ns |
+| clock edge to `cal_reset` | at most 1.0 ns | 0.856 ns | 0.548 ns | 0.368 ns |
+| clock edge to `comp_en` | at most 1.0 ns | 0.860 ns | 0.550 ns | 0.369 ns |
+| clock edge to the DAC lines | at most 1.0 ns | 0.966 ns | 0.607 ns | 0.400 ns |
+| clock edge to `data`, `valid`, `cal_done` | | 1.819 ns | 1.129 ns | 0.726 ns |
 
 These figures come from `signoff sim signoff/ligaro.toml flow` on the design as committed. The
-detailed router leaves no violation. 334 registers are placed, 34 of them clocked every cycle and
+detailed router leaves no violation. 357 registers are placed, 34 of them clocked every cycle and
 the rest behind four `sg13g2_lgcp_1` gates (sequencer, weights, code snapshot and output). The
 delays count from the clock edge at the `clk` port, clock tree included. The outputs to the
 analog macro have 1.0 ns after either clock edge and no port buffer of their own, and the
@@ -121,7 +108,7 @@ library's fanout limit of 8; their slew and capacitance are within the library's
 stays in `signoff/pending` as `clock_fanout` (design notes, Controller and co-simulation).
 
 `make flow` also writes `build/flow/ctrl_delay.spice`, the delay that `spice/ctrl_cosim.spice`
-gives every co-simulated output, one figure a supply: the latest DAC line at its port, 0.938 ns
+gives every co-simulated output, one figure a supply: the latest DAC line at its port, 0.966 ns
 at slow. The co-simulation reads the clock at the `clk` port and drives the analog macro from
 the bridge, with no cell on either side, as the routed controller's clock tree takes its port
 directly and its outputs have no port buffer.
@@ -238,6 +225,13 @@ to C12, which are scaled but not measured, are within 0.010 to 0.018 LSB rms; on
 of 1/16 LSB they were within 0.013 to 0.026, and that rounding raised the model's DNL (design
 notes, Model).
 
+The whole calibration has also been run on transistors at tt, the analog macro with the extracted
+array and the controller RTL co-simulated (`make calibration-whole CORNER=tt`, about 65 minutes,
+outside CI). On commit 3f8df56 it stored every weight within 0.125 LSB of the model's at the same
+corner and converted +30 % of full scale to 665 in each of four frames. Its first run found the
+top-plate reset too weak for each shot's setup step (design notes, Calibration). The record is in
+`doc/crossings.rst`.
+
 ## Real-number model
 
 A real-number SystemVerilog model of the analog macro (`model/ligaro_afe.sv`) runs with the
@@ -247,25 +241,28 @@ missing codes. The `model` bench takes its weights, attenuation, comparator offs
 time constant and timing from the block decks at the same corner and seed, on the extracted
 array. `doc/model.rst` gives its equations, parameters and plusargs.
 
-After calibration the model meets every row it serves. These figures come from
-`signoff sim signoff/ligaro.toml model -j 3` on the design as committed (block figures from the
-extracted array, the controller RTL in Verilator, cal_skip low):
+After calibration the model meets every row it serves. These figures come from the CI run of
+commit RUNCOMMIT (block figures from the extracted array, the controller RTL in Verilator,
+cal_skip low; the model prints 1907 rising edges from its release of rst_n to cal_done, where
+the logic bench counts 1906 cycles):
 
 | figure (model) | limit | tt | ss_hot | ss_cold | ff_cold | tt, 8 mismatch seeds |
 |---|---|---|---|---|---|---|
-| ENOB at -1 dBFS, 4.9 MHz, 8,192 points | at least 9.2 bits | 9.37 | 9.28 | 9.45 | 9.40 | 9.35 to 9.45 |
-| largest DNL, ramp with noise off | at most 0.6 LSB | 0.45 | 0.45 | 0.45 | 0.48 | 0.45 to 0.59 |
+| ENOB at -1 dBFS, 4.9 MHz, 8,192 points | at least 9.2 bits | 9.39 | 9.29 | 9.44 | 9.45 | 9.38 to 9.47 |
+| largest DNL, ramp with noise off | at most 0.6 LSB | 0.44 | 0.44 | 0.45 | 0.50 | 0.44 to 0.52 |
 | missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| calibration length | at most 2000 cycles | 1906 | 1906 | 1906 | 1906 | 1906 |
 | codes at -99.9 and +99.9 % of full scale | 0 and 1023 (plan's review) | 0, 1022 | 0, 1022 | 0, 1022 | 0, 1022 | 0 to 5, 1018 to 1023 |
 
-The stretch row `enob_stretch` (9.5 bits) is missed at every corner, by 0.05 to 0.22 bit. With
-the nominal weights (cal_skip high) the same bench gave 9.03 bits at tt before the calibration was
+The conversion resolves half an LSB inside, so each code edge lands on a threshold up to a
+quarter LSB from its ideal place and the DNL sits near 0.44 LSB even with exact weights; the
+weights are held in 1/32 LSB so that their rounding adds little to it (design notes, Model). The
+stretch row `enob_stretch` (9.5 bits) is missed at every corner, by 0.05 to 0.21 bit. With the
+nominal weights (cal_skip high) the same bench gave 9.03 bits at tt before the calibration was
 built, and 9.51 with ideal weights, so calibration recovers most of the half bit that the LSB
 segment, 4.2 % light, and the MSB weights cost. The end codes miss by one code without mismatch:
 weights scaled to 511.5 give a gain of 511.5/512, so code 1023 needs +99.95 % of full scale
-(design notes, Model), and the comparator offset shifts every code under mismatch. The row stays
-in `signoff/pending`.
+(design notes, Model), and the comparator offset shifts every code under mismatch. That row stays
+in `signoff/pending` (`end_codes_999`).
 
 ## Files
 
