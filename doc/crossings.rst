@@ -234,15 +234,46 @@ ended 1,906 cycles after the release, and the four codes were all 665. The row
      - 20.0625
      - 10.0625
 
-The residues were the same on the P and the N side for every capacitor: 0.75 LSB for C7, C6, C5
+Third run, on commit 7f753c6 (weights in 1/32 LSB): the shots gave the same residues as in the
+second run, calibration again ended 1,906 cycles after the release, and the four codes were all
+665. The row is met, with 0.156 LSB (W5). The stored LSB segment sits 0.03 to 0.09 LSB below the
+model's, because the larger measured MSB weights make the scaling factor about 2 % smaller.
+
+.. list-table:: Stored weights on commit 7f753c6, transistors against the model at tt (LSB)
+   :header-rows: 1
+
+   * - weight
+     - W2
+     - W3
+     - W4
+     - W5
+     - W6
+     - W7
+   * - transistors
+     - 240.2812
+     - 119.9062
+     - 70.0312
+     - 40.2812
+     - 20.1562
+     - 10.0625
+   * - model
+     - 240.2500
+     - 119.8750
+     - 70.1250
+     - 40.1250
+     - 20.0625
+     - 10.0625
+
+In both runs the residues were the same on the P and the N side for every capacitor: 0.75 LSB for C7, C6, C5
 and C2 and 1.25 LSB for C4 and C3, where the model expects 0.97, 1.03, 1.03, 0.97, 1.17 and 1.36
 LSB from the weights of its parameter file. Without noise each shot resolves the residue only to
 the search's last step with the two final decisions, a quarter of an LSB, so the transistor
 figures are those values on that grid; the model's calibration averages its comparator noise
-below it. The stored LSB segment (C8 to C12) differs from the model's by at most 1/16 LSB.
+below it. In the second run the stored LSB segment (C8 to C12) differed from the model's by at
+most 1/16 LSB.
 
-The bias-settling measure of the deck gives no valid figure in either run: it asks for vbp within
-5 mV of its final value, and vbp ripples by 8.7 mV while the comparator runs, so the measure
-found its last excursion, at 12.5 us, rather than the start-up. The first sampling instant came
-2,810 ns after the release (450 cycles). Calibration is recorded at tt only; the other corners
-have not been run.
+The bias-settling measure of the deck gives no valid figure in the second or third run: it asks
+for vbp within 5 mV of its final value, and vbp ripples by 8.7 mV while the comparator runs, so
+the measure found its last excursion, at 12.5 us, rather than the start-up. The bias wait ended,
+with the first fall of sample, 2,810 ns after the release (450 cycles) in both. Calibration is recorded at tt
+only; the other corners have not been run.

@@ -56,7 +56,8 @@ Findings of the first review
        0.2 LSB of the model's. Its noise-free case, with every residue 0.25 LSB from a threshold,
        must store the weights exactly. ``make cal-study`` gives 0.032 to 0.041 LSB rms for the
        MSB weights and 0.010 to 0.018 for the scaled LSB segment over 100 draws, with the
-       weights held in 1/32 LSB. The model's ENOB and DNL rows are the model's own (pending there).
+       weights held in 1/32 LSB. The model's ENOB and DNL rows judge the result after
+       calibration (both met in the CI run of commit 1108283).
        The ``model`` bench prints stored minus true weights of C2 to C7 (``weight_error_c2_lsb``
        and so on) at every corner and seed, and ``tests/cases/afe_c7_near_threshold.txt`` is a
        noise-free model case with C7 off its nominal weight.

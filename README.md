@@ -227,8 +227,9 @@ notes, Model).
 
 The whole calibration has also been run on transistors at tt, the analog macro with the extracted
 array and the controller RTL co-simulated (`make calibration-whole CORNER=tt`, about 65 minutes,
-outside CI). On commit 3f8df56 it stored every weight within 0.125 LSB of the model's at the same
-corner and converted +30 % of full scale to 665 in each of four frames. Its first run found the
+outside CI). On commit 7f753c6 it stored every weight within 0.156 LSB of the model's at the same
+corner and converted +30 % of full scale to 665 in each of four frames, as it had on commit
+3f8df56 with the weights in 1/16 LSB (0.125 LSB). Its first run found the
 top-plate reset too weak for each shot's setup step (design notes, Calibration). The record is in
 `doc/crossings.rst`.
 
