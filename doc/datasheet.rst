@@ -109,7 +109,7 @@ with its reason; a stretch row gates nothing.
 Power and area
 --------------
 
-At tt and 10 MS/s the power bench gives 1411.8 uW (CI run of commit RUNCOMMIT), against the
+At tt and 10 MS/s the power bench gives 1411.8 uW (CI run of commit 1108283), against the
 specification's 800 uW, which it misses:
 
 .. list-table::

@@ -44,6 +44,17 @@ proc limit_text {row} {
     return $text
 }
 
+# " (missed)", or " (missed, stretch)", when a value lies outside the row's limits
+proc missed_text {row numbers} {
+    set outside 0
+    foreach value $numbers {
+        if {[dict exists $row min] && $value < [dict get $row min]} { incr outside }
+        if {[dict exists $row max] && $value > [dict get $row max]} { incr outside }
+    }
+    if {!$outside} { return "" }
+    return [expr {[dict exists $row stretch] ? " (missed, stretch)" : " (missed)"}]
+}
+
 lassign $argv values_path run
 if {$values_path eq "" || $run eq ""} {
     puts stderr "usage: tclsh doc/datasheet_table.tcl VALUES_CSV RUN"
@@ -91,12 +102,12 @@ dict for {name row} $rows {
                 lappend cells ""
             } elseif {[llength $found] == 1} {
                 lassign [lindex $found 0] value netlist
-                lappend cells [format %.4g $value]
+                lappend cells "[format %.4g $value][missed_text $row [list $value]]"
                 lappend netlists $netlist
             } else {
                 set numbers [lmap entry $found {lindex $entry 0}]
-                lappend cells [format "%.4g to %.4g (%d seeds)" [tcl::mathfunc::min {*}$numbers] \
-                    [tcl::mathfunc::max {*}$numbers] [llength $numbers]]
+                lappend cells "[format "%.4g to %.4g (%d seeds)" [tcl::mathfunc::min {*}$numbers] \
+                    [tcl::mathfunc::max {*}$numbers] [llength $numbers]][missed_text $row $numbers]"
                 lappend netlists {*}[lmap entry $found {lindex $entry 1}]
             }
         }
