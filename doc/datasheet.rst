@@ -120,14 +120,15 @@ specification's 800 uW, which it misses:
      - source
    * - analog macro, VDD
      - 134.1 uW
-     - schematic leaf cells with the extracted DAC core, 15 frames
+     - schematic leaf cells with the extracted DAC core, averaged over three frames
    * - analog macro, VREF
      - 22.2 uW
      - same run
    * - controller
      - 1255.5 uW
      - routed netlist in OpenSTA, typical Liberty, routed parasitics, register activity from the
-       logic bench after a calibration; the combinational activity is OpenSTA's propagation
+       logic bench over 15 frames after a calibration; the combinational activity is OpenSTA's
+       propagation
 
 Of the controller's figure, the 34 registers clocked every cycle and the clock tree take about
 630 uW, and the estimate's twelve-term sum about 370 uW in OpenSTA's propagated activity, a
