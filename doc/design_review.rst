@@ -26,9 +26,9 @@ Findings of the first review
      - serious
      - Bottom-plate sampling, so input and DAC steps are attenuated alike and the full scale
        stays 2 VREF whatever the top-plate parasitic.
-     - ``convert`` at every corner (schematic DAC), with its extra frames at plus and minus 100 %
-       that must give codes 0 and 1023 (rows ``full_scale_low`` and ``full_scale_high``).
-       ``sampler`` prints the top-plate capacitance. The extracted DAC is not drawn yet.
+     - ``convert`` at every corner on the extracted DAC core, with its extra frames at plus and
+       minus 100 % that must give codes 0 and 1023 (rows ``full_scale_low`` and
+       ``full_scale_high``). ``sampler`` prints the top-plate capacitance.
    * - 2
      - At +90 % input the bridge node falls below ground and turns its reset switch on, moving
        about 25 LSB of charge.
@@ -43,8 +43,9 @@ Findings of the first review
      - Weights, calibration state and output register behind sg13g2_lgcp_1 gates, at most 40
        flip-flops clocked every cycle.
      - The controller instantiates the gates. ``make synth-ctrl`` (Yosys) counts 34 flip-flops
-       clocked every cycle and 211 behind the gates, and fails above 40. The ``power`` row adds
-       the routed controller from OpenSTA and misses (pending).
+       clocked every cycle and 323 behind the gates, and fails above 40; the ``flow`` bench
+       prints the same counts for the routed controller. The ``power`` row adds the routed
+       controller from OpenSTA and misses (pending).
    * - 4
      - Sixteen readings on a 1 LSB grid leave a grid bias of up to 0.14 LSB, and all 8 seeds pass
        DNL together only about 30 % of the time.
@@ -65,11 +66,10 @@ Findings of the first review
      - Rounding calibrated weights to a 1 LSB grid makes codes 511 and 512 up to 1.45 LSB wide.
      - serious
      - Redundancy vector resolving half an LSB (240 ... 1, 1/2), rounded only at the output.
-     - The controller computes the code from weights with four fractional bits. The model ramp
+     - The controller computes the code from weights with five fractional bits. The model ramp
        runs with the noise off and prints the largest DNL at the thresholds of each MSB
-       capacitor (``dnl_c2_lsb`` to ``dnl_c7_lsb``). With the nominal weights it reads at most
-       0.55 LSB at tt over no mismatch and seeds 1 and 2 (model); the 8-seed run after
-       calibration is pending.
+       capacitor (``dnl_c2_lsb`` to ``dnl_c7_lsb``). After calibration it reads 0.44 to 0.52 LSB
+       over 8 mismatch seeds at tt (model, CI run of commit 1108283; row ``dnl``).
    * - 6
      - Calibration starting 800 ns after reset, before the bias has started, stores W7 as 19
        instead of 12.
@@ -88,8 +88,9 @@ Findings of the first review
        at ss_hot.
      - ``convert`` prints the settled fraction of the top plates at each evaluation edge for
        every capacitor and the DAC launch at every corner (row ``dac_launch``, findings of the
-       review of the first cut, 14). With the routed controller's delays the launch is 1.441 ns
-       at ss_hot and 1.427 ns at ss_cold, so the fallback is not needed.
+       review of the first cut, 14). With the routed controller's delays the launch is 1.405 ns
+       at ss_hot and 1.408 ns at ss_cold (CI run of commit 6a1872b), so the fallback is not
+       needed.
    * - 8
      - A NAND SR latch behind a PMOS-input StrongARM loses the decision 0.3 ns after clk falls.
      - moderate
@@ -131,7 +132,11 @@ Cases of the second review
      - cal_reset falls at least half a cycle before the flip. A short transistor bench with the
        real controller measures C2 and C7 on both sides and compares the residues with the model.
      - cal_reset falls a whole cycle before the flip, which the ``logic`` bench checks for every
-       shot. The transistor bench is not built yet (pending).
+       shot. ``calibration_whole`` in the crossings runs the whole calibration on transistors at
+       tt with the real controller, prints each capacitor's residues on both sides next to the
+       model's, and holds the stored weights within 0.25 LSB of the model's (0.156 LSB on commit
+       7f753c6, outside CI, Crossings). A short bench of the C2 and C7 shots that CI could run
+       at every corner is not built (pending).
    * - 3
      - The routed controller's clock-to-output delay is in no bench, so DAC settling can fail hot
        and slow while every row passes.
@@ -139,9 +144,9 @@ Cases of the second review
        clock-to-output with the clock tree, and convert applies the routed slow-corner delays to
        the co-simulated outputs.
      - The ``flow`` bench prints each output group's clock-to-output delay at the slow, typical
-       and fast corners (DAC lines 0.921 ns at slow, within 1.0 ns), and ``make flow`` writes the
-       co-simulation's delay of each supply from them. convert launches the DAC 1.441 ns after
-       the falling edge at ss_hot and 1.427 ns at ss_cold.
+       and fast corners (DAC lines 0.966 ns at slow, within 1.0 ns), and ``make flow`` writes the
+       co-simulation's delay of each supply from them. convert launches the DAC 1.405 ns after
+       the falling edge at ss_hot and 1.408 ns at ss_cold (CI run of commit 6a1872b).
    * - 4
      - Calibration measures the MSB weights against a light LSB segment, so they grow and codes
        saturate at about 0.964 V.
@@ -221,7 +226,7 @@ unless the row says otherwise, and the runs are named in the README's results.
        and 0.53 ns) and now comes from the routed controller, and convert prints the DAC launch at the driver inputs and at the switch gates.
      - ``convert`` prints ``launch_ctrl_ns`` and ``launch_dac_ns``; row ``dac_launch`` holds the
        switch gates to 1.5 ns after the falling edge. The co-simulation now takes the routed
-       delays (0.739, 0.466 and 0.309 ns at the DAC lines' port buffers).
+       delays at the DAC lines' ports, 0.966, 0.607 and 0.400 ns at slow, typical and fast.
    * - 15
      - The DAC time constant was read on the hold-start edge, where every bottom plate rises
        together.

@@ -27,7 +27,9 @@ schematic leaf cells with the DAC core (`cdac`) drawn and extracted, at tt (1.2 
 mismatch unless a row says otherwise. The model rows come from the real-number model with its
 parameters from the same block decks, and the controller rows from its RTL and its routed
 netlist. The datasheet (`doc/datasheet.rst`) carries every row of the run. Rows that are not met
-or not built yet are listed in `signoff/pending`.
+or not built yet are listed in `signoff/pending`. The whole of `.ci/run` took 2,298 s on 8 cores in
+the CI run of commit 1108283 and 2,450 s in that of commit 6a1872b, against the aim of 30 minutes
+(`bench_time` in `signoff/pending`).
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -138,24 +140,19 @@ four DC inputs on the bottom plates, applies the switching pattern of its nomina
 reads the held top-plate difference. It then steps each capacitor at mid-scale for its weight,
 scaled so that one side's weights add up to 511.5 LSB. Side n and side p agree within 0.001 LSB.
 
-| figure (dac bench, extracted core) | limit | tt | ss_hot | ss_cold | ff_cold |
+| figure (dac bench, extracted core, CI run of commit 6a1872b) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| line error of the four patterns | at most 4 LSB | 0.39 | 0.36 | 0.36 | 0.42 |
+| line error of the four patterns | at most 4 LSB | 0.40 | 0.38 | 0.38 | 0.43 |
 | C2, C3, C4 (LSB) | | 241.0, 119.8, 69.9 | 241.2, 119.8, 69.8 | 240.8, 119.8, 69.9 | 240.9, 119.8, 69.9 |
-| C5, C6, C7 (LSB) | | 39.94, 19.95, 10.00 | 39.87, 19.91, 9.97 | 39.98, 19.97, 10.01 | 39.99, 19.98, 10.01 |
-| C8, C9, C10, C11, C12 (LSB) | | 4.759, 2.862, 1.904, 0.958, 0.478 | 4.761, 2.863, 1.905, 0.957, 0.478 | 4.780, 2.874, 1.913, 0.961, 0.480 | 4.748, 2.856, 1.900, 0.956, 0.477 |
-| LSB segment's redundancy beyond C7, nominally 2 | | 1.44 | 1.47 | 1.48 | 1.40 |
-| top-plate difference per volt of input | | 0.733 | 0.778 | 0.793 | 0.683 |
+| C5, C6, C7 (LSB) | | 39.96, 19.96, 10.00 | 39.89, 19.91, 9.98 | 39.99, 19.98, 10.01 | 40.00, 19.98, 10.02 |
+| C8, C9, C10, C11, C12 (LSB) | | 4.744, 2.853, 1.898, 0.955, 0.477 | 4.747, 2.854, 1.900, 0.955, 0.477 | 4.766, 2.866, 1.907, 0.959, 0.479 | 4.733, 2.847, 1.894, 0.953, 0.476 |
+| LSB segment's redundancy beyond C7, nominally 2 | | 1.40 | 1.43 | 1.45 | 1.36 |
+| top-plate difference per volt of input | | 0.727 | 0.772 | 0.786 | 0.677 |
 
-The extraction gives 40.8 fF of wiring on each top plate and 66.2 fF on each bridge node. The
+The extraction gives 43.2 fF of wiring on each top plate and 68.4 fF on each bridge node. The
 bridge node's wiring makes the LSB segment about 5 % light, which the redundancy at decision 6
-absorbs. Every bench of `signoff/ligaro.toml` now simulates the extracted array. With it the
-convert bench gives codes 52, 358, 665 and 971 and a line error of 0.30 LSB at tt, and 51, 358,
-665 and 972 with 0.00 LSB at ss_hot, 0 and 1023 at both full-scale ends, and a bridge-node margin
-of 0.23 V and 0.11 V (`signoff sim signoff/ligaro.toml convert --corner tt`, and `ss_hot`). The
-power bench at tt gives 128.9 uW for the analog macro, VREF's share rising from 14.8 to 22.2 uW
-with the bottom-plate lines' wiring, and the sampler bench at tt gives 103.3 dB of SFDR and 557 fF
-on each top plate.
+absorbs and the calibration's scaling removes. Every bench of `signoff/ligaro.toml` simulates the
+extracted array; in the same CI run the sampler bench at tt reads 551 fF on each top plate.
 
 ## Ports
 
