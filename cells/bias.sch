@@ -13,17 +13,17 @@ C {devices/pmos_lv.sym} 0 0 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=3u 
 T {unit of the preamp tail, which copies its W/L} 60 -40 0 0 0.2 0.2 {}
 C {devices/pmos_lv.sym} 900 0 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=3u l=1u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u}
 T {same unit as MP1, diode for vbp} 960 -40 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 0 150 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=0.4u l=1u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u}
-T {unit of the bleed, 1.7 uA at Vov 0.16 V at tt} 60 110 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 900 150 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=1.6u l=1u ng=4 ad=0.304p as=0.424p pd=3.12u ps=4.52u}
+C {devices/nmos_lv.sym} 0 150 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=0.8u l=2u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u}
+T {unit of the bleed, 1.65 uA at tt. Long and wide for the bleed's matching} 60 110 0 0 0.2 0.2 {}
+C {devices/nmos_lv.sym} 900 150 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=3.2u l=2u ng=4 ad=0.608p as=0.848p pd=4.72u ps=6.92u}
 T {four MN1 units, K = 4} 960 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R1 model=rhigh spiceprefix=X w=0.5e-6 l=18e-6 body=vss b=0 m=1}
 T {about 53 kohm. The rhigh TC raises the current when hot, where the preamp needs it} 40 260 0 0 0.2 0.2 {}
 T {Start-up} -80 430 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 0 550 0 0 {name=R2 model=rhigh spiceprefix=X w=0.5e-6 l=600e-6 body=vss b=0 m=1}
 T {about 1.8 Mohm, 0.6 uA standing current} 40 510 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 900 550 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=0.4u l=1u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u}
-T {narrow, so su stays high until vbn is near its final value} 960 510 0 0 0.2 0.2 {}
+C {devices/nmos_lv.sym} 900 550 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=0.8u l=2u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u}
+T {one MN1 unit, so su stays high until vbn is near its final value} 960 510 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 0 700 0 0 {name=MS1 model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u}
 T {long for a low threshold and wide to pull vbp down against the tail gate} 60 660 0 0 0.2 0.2 {}
 T {Routes to the preamp} -80 830 0 0 0.35 0.35 {}

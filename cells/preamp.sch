@@ -14,7 +14,7 @@ C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 160 0 0 {name=p8 lab=vss}
 T {Tail} -80 -120 0 0 0.35 0.35 {}
 C {devices/pmos_lv.sym} 0 0 0 0 {name=MT model=sg13_lv_pmos spiceprefix=X w=75u l=1u ng=25 ad=14.7p as=14.7p pd=87.8u ps=87.8u}
-T {25 bias units, 42 uA at tt. Weak inversion keeps VSD above 0.12 V at ss_cold} 60 -40 0 0 0.2 0.2 {}
+T {25 bias units, 41 uA at tt. Weak inversion keeps VSD above 0.12 V at ss_cold} 60 -40 0 0 0.2 0.2 {}
 T {Input pair} -80 130 0 0 0.35 0.35 {}
 C {devices/pmos_lv.sym} 0 250 0 0 {name=M1 model=sg13_lv_pmos spiceprefix=X w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 T {L = 0.5 um gives the lowest PMOS threshold, W gives gm/Id near 17} 60 210 0 0 0.2 0.2 {}
@@ -25,9 +25,9 @@ C {devices/nmos_lv.sym} 0 500 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=1
 T {diode, 12/0.5 holds VGS under 0.35 V at ss_cold} 60 460 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 900 500 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
 T {matches MD1} 960 460 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 0 650 0 0 {name=MB1 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=10 ad=0.76p as=0.88p pd=7.8u ps=9.2u}
-T {bleed, ten bias units, takes about 80 % of the branch for a gain of 2.2 at ss_hot and a lower noise bandwidth} 60 610 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 900 650 0 0 {name=MB2 model=sg13_lv_nmos spiceprefix=X w=4u l=1u ng=10 ad=0.76p as=0.88p pd=7.8u ps=9.2u}
+C {devices/nmos_lv.sym} 0 650 0 0 {name=MB1 model=sg13_lv_nmos spiceprefix=X w=8.8u l=2u ng=11 ad=1.792p as=1.792p pd=14.08u ps=14.08u}
+T {bleed, eleven bias units, takes about 84 % of the branch for a gain of 3.3 at tt, which shrinks the latch's part of the offset. Units of 0.8/2 um for matching} 60 610 0 0 0.2 0.2 {}
+C {devices/nmos_lv.sym} 900 650 0 0 {name=MB2 model=sg13_lv_nmos spiceprefix=X w=8.8u l=2u ng=11 ad=1.792p as=1.792p pd=14.08u ps=14.08u}
 T {matches MB1, unit fingers keep the ratio to the tail over corners} 960 610 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 880 650 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Output capacitors} -80 780 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CL1 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
-T {about 45 fF, sets the pole at 0.68 ns at ss_hot and so the noise bandwidth. The equaliser clears what the slower output would remember} 40 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CL2 model=cap_cmim w=5.5u l=5.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CL1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+T {about 19 fF, with the diodes sets the pole at 0.70 ns at ss_hot and so the noise bandwidth. The equaliser clears what the slower output would remember} 40 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CL2 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
 T {matches CL1} 940 860 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l38 sig_type=std_logic lab=vss}
