@@ -164,12 +164,12 @@ C {devices/lab_pin.sym} 820 640 0 0 {name=l44 sig_type=std_logic lab=gp_p6}
 C {devices/lab_pin.sym} 860 670 0 1 {name=l45 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 860 640 0 1 {name=l46 sig_type=std_logic lab=vref}
 T {0.24 um per unit: same tau for every bit, under 0.25 ns at ss_hot} 930 620 0 0 0.15 0.15 {layer=8}
-C {devices/pmos_lv.sym} 840 800 0 0 {name=MPp7 model=sg13_lv_pmos spiceprefix=X w=0.24u l=0.13u ng=1 ad=0.0816p as=0.0816p pd=1.16u ps=1.16u}
+C {devices/pmos_lv.sym} 840 800 0 0 {name=MPp7 model=sg13_lv_pmos spiceprefix=X w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u}
 C {devices/lab_pin.sym} 860 770 0 1 {name=l47 sig_type=std_logic lab=bp_p7}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l48 sig_type=std_logic lab=gp_p7}
 C {devices/lab_pin.sym} 860 830 0 1 {name=l49 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 860 800 0 1 {name=l50 sig_type=std_logic lab=vref}
-T {0.24 um per unit: same tau for every bit, under 0.25 ns at ss_hot} 930 780 0 0 0.15 0.15 {layer=8}
+T {twice the per-unit width, to hold the line against the kick of C8's edge} 930 780 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 840 960 0 0 {name=MPp8 model=sg13_lv_pmos spiceprefix=X w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u}
 C {devices/lab_pin.sym} 860 930 0 1 {name=l51 sig_type=std_logic lab=bp_p8}
 C {devices/lab_pin.sym} 820 960 0 0 {name=l52 sig_type=std_logic lab=gp_p8}
@@ -236,12 +236,12 @@ C {devices/lab_pin.sym} 1240 800 0 0 {name=l92 sig_type=std_logic lab=gn_p7}
 C {devices/lab_pin.sym} 1280 830 0 1 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 800 0 1 {name=l94 sig_type=std_logic lab=vss}
 T {0.08 um per unit: same tau for every bit} 1350 780 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 1260 960 0 0 {name=MNp8 model=sg13_lv_nmos spiceprefix=X w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u}
+C {devices/nmos_lv.sym} 1260 960 0 0 {name=MNp8 model=sg13_lv_nmos spiceprefix=X w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u}
 C {devices/lab_pin.sym} 1280 930 0 1 {name=l95 sig_type=std_logic lab=bp_p8}
 C {devices/lab_pin.sym} 1240 960 0 0 {name=l96 sig_type=std_logic lab=gn_p8}
 C {devices/lab_pin.sym} 1280 990 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 960 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {0.08 um per unit: same tau for every bit} 1350 940 0 0 0.15 0.15 {layer=8}
+T {twice the per-unit width, because the extracted line carries about 96 fF} 1350 940 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 1260 1120 0 0 {name=MNp9 model=sg13_lv_nmos spiceprefix=X w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u}
 C {devices/lab_pin.sym} 1280 1090 0 1 {name=l99 sig_type=std_logic lab=bp_p9}
 C {devices/lab_pin.sym} 1240 1120 0 0 {name=l100 sig_type=std_logic lab=gn_p9}
@@ -273,24 +273,24 @@ C {devices/lab_pin.sym} 1660 0 0 0 {name=l116 sig_type=std_logic lab=top_rst_p}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {0.6 um: resets the top plate with tau under 1 ns at ss; its 0.1 nA of leakage at 125 C is 0.01 LSB over the hold} 1770 -20 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 1680 160 0 0 {name=MNcal_p model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
+C {devices/nmos_lv.sym} 1680 160 0 0 {name=MNcal_p model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l119 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 1660 160 0 0 {name=l120 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 1700 190 0 1 {name=l121 sig_type=std_logic lab=vcal}
 C {devices/lab_pin.sym} 1700 160 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {4 um in two fingers: settles C2's 240 LSB setup step to 0.012 LSB in the two reset cycles at ss_cold, where vcal leaves 0.7 V of gate drive; at 0.15 um the calibration on transistors measured C5 10 LSB off} 1770 140 0 0 0.15 0.15 {layer=8}
+T {16 um in eight fingers: vcal leaves it 0.7 V of gate drive at ss_cold, where C2's shots on transistors read 1.7 LSB low with 4 um and 0.8 LSB with 8 um (calibration_shots); at 0.15 um the calibration on transistors measured C5 10 LSB off} 1770 140 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 1680 320 0 0 {name=MNbridge_p model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u}
 C {devices/lab_pin.sym} 1700 290 0 1 {name=l123 sig_type=std_logic lab=bridge_p}
 C {devices/lab_pin.sym} 1660 320 0 0 {name=l124 sig_type=std_logic lab=top_rst_p}
 C {devices/lab_pin.sym} 1700 350 0 1 {name=l125 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1700 320 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {8 um: vmid leaves it 0.6 V of gate drive at ss_cold; in hold its Vgs is near -0.5 V, so it hardly leaks} 1770 300 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 1680 480 0 0 {name=MNbridge_cal_p model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
+C {devices/nmos_lv.sym} 1680 480 0 0 {name=MNbridge_cal_p model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
 C {devices/lab_pin.sym} 1700 450 0 1 {name=l127 sig_type=std_logic lab=bridge_p}
 C {devices/lab_pin.sym} 1660 480 0 0 {name=l128 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l129 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1700 480 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {4 um in two fingers: resets the bridge node to vmid with the top plate in the same two cycles; 2 um left 0.2 LSB at ss_cold} 1770 460 0 0 0.15 0.15 {layer=8}
+T {16 um in eight fingers, as the top-plate reset: resets the bridge node to vmid with the top plate in the same two cycles} 1770 460 0 0 0.15 0.15 {layer=8}
 T {side n: array} 2480 -90 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 2520 0 0 0 {name=Cn2[23:0] model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l157 sig_type=std_logic lab=top_n}
@@ -375,12 +375,12 @@ C {devices/lab_pin.sym} 3340 640 0 0 {name=l200 sig_type=std_logic lab=gp_n6}
 C {devices/lab_pin.sym} 3380 670 0 1 {name=l201 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 3380 640 0 1 {name=l202 sig_type=std_logic lab=vref}
 T {0.24 um per unit: same tau for every bit, under 0.25 ns at ss_hot} 3450 620 0 0 0.15 0.15 {layer=8}
-C {devices/pmos_lv.sym} 3360 800 0 0 {name=MPn7 model=sg13_lv_pmos spiceprefix=X w=0.24u l=0.13u ng=1 ad=0.0816p as=0.0816p pd=1.16u ps=1.16u}
+C {devices/pmos_lv.sym} 3360 800 0 0 {name=MPn7 model=sg13_lv_pmos spiceprefix=X w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u}
 C {devices/lab_pin.sym} 3380 770 0 1 {name=l203 sig_type=std_logic lab=bp_n7}
 C {devices/lab_pin.sym} 3340 800 0 0 {name=l204 sig_type=std_logic lab=gp_n7}
 C {devices/lab_pin.sym} 3380 830 0 1 {name=l205 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 3380 800 0 1 {name=l206 sig_type=std_logic lab=vref}
-T {0.24 um per unit: same tau for every bit, under 0.25 ns at ss_hot} 3450 780 0 0 0.15 0.15 {layer=8}
+T {twice the per-unit width, to hold the line against the kick of C8's edge} 3450 780 0 0 0.15 0.15 {layer=8}
 C {devices/pmos_lv.sym} 3360 960 0 0 {name=MPn8 model=sg13_lv_pmos spiceprefix=X w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u}
 C {devices/lab_pin.sym} 3380 930 0 1 {name=l207 sig_type=std_logic lab=bp_n8}
 C {devices/lab_pin.sym} 3340 960 0 0 {name=l208 sig_type=std_logic lab=gp_n8}
@@ -447,12 +447,12 @@ C {devices/lab_pin.sym} 3760 800 0 0 {name=l248 sig_type=std_logic lab=gn_n7}
 C {devices/lab_pin.sym} 3800 830 0 1 {name=l249 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3800 800 0 1 {name=l250 sig_type=std_logic lab=vss}
 T {0.08 um per unit: same tau for every bit} 3870 780 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 3780 960 0 0 {name=MNn8 model=sg13_lv_nmos spiceprefix=X w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u}
+C {devices/nmos_lv.sym} 3780 960 0 0 {name=MNn8 model=sg13_lv_nmos spiceprefix=X w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u}
 C {devices/lab_pin.sym} 3800 930 0 1 {name=l251 sig_type=std_logic lab=bp_n8}
 C {devices/lab_pin.sym} 3760 960 0 0 {name=l252 sig_type=std_logic lab=gn_n8}
 C {devices/lab_pin.sym} 3800 990 0 1 {name=l253 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3800 960 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {0.08 um per unit: same tau for every bit} 3870 940 0 0 0.15 0.15 {layer=8}
+T {twice the per-unit width, because the extracted line carries about 96 fF} 3870 940 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 3780 1120 0 0 {name=MNn9 model=sg13_lv_nmos spiceprefix=X w=0.48u l=0.13u ng=1 ad=0.1632p as=0.1632p pd=1.64u ps=1.64u}
 C {devices/lab_pin.sym} 3800 1090 0 1 {name=l255 sig_type=std_logic lab=bp_n9}
 C {devices/lab_pin.sym} 3760 1120 0 0 {name=l256 sig_type=std_logic lab=gn_n9}
@@ -484,22 +484,22 @@ C {devices/lab_pin.sym} 4180 0 0 0 {name=l272 sig_type=std_logic lab=top_rst_n}
 C {devices/lab_pin.sym} 4220 30 0 1 {name=l273 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4220 0 0 1 {name=l274 sig_type=std_logic lab=vss}
 T {0.6 um: resets the top plate with tau under 1 ns at ss; its 0.1 nA of leakage at 125 C is 0.01 LSB over the hold} 4290 -20 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 4200 160 0 0 {name=MNcal_n model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
+C {devices/nmos_lv.sym} 4200 160 0 0 {name=MNcal_n model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
 C {devices/lab_pin.sym} 4220 130 0 1 {name=l275 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 4180 160 0 0 {name=l276 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 4220 190 0 1 {name=l277 sig_type=std_logic lab=vcal}
 C {devices/lab_pin.sym} 4220 160 0 1 {name=l278 sig_type=std_logic lab=vss}
-T {4 um in two fingers: settles C2's 240 LSB setup step to 0.012 LSB in the two reset cycles at ss_cold, where vcal leaves 0.7 V of gate drive; at 0.15 um the calibration on transistors measured C5 10 LSB off} 4290 140 0 0 0.15 0.15 {layer=8}
+T {16 um in eight fingers: vcal leaves it 0.7 V of gate drive at ss_cold, where C2's shots on transistors read 1.7 LSB low with 4 um and 0.8 LSB with 8 um (calibration_shots); at 0.15 um the calibration on transistors measured C5 10 LSB off} 4290 140 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 4200 320 0 0 {name=MNbridge_n model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u}
 C {devices/lab_pin.sym} 4220 290 0 1 {name=l279 sig_type=std_logic lab=bridge_n}
 C {devices/lab_pin.sym} 4180 320 0 0 {name=l280 sig_type=std_logic lab=top_rst_n}
 C {devices/lab_pin.sym} 4220 350 0 1 {name=l281 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 4220 320 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {8 um: vmid leaves it 0.6 V of gate drive at ss_cold; in hold its Vgs is near -0.5 V, so it hardly leaks} 4290 300 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 4200 480 0 0 {name=MNbridge_cal_n model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
+C {devices/nmos_lv.sym} 4200 480 0 0 {name=MNbridge_cal_n model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
 C {devices/lab_pin.sym} 4220 450 0 1 {name=l283 sig_type=std_logic lab=bridge_n}
 C {devices/lab_pin.sym} 4180 480 0 0 {name=l284 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 4220 510 0 1 {name=l285 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 4220 480 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {4 um in two fingers: resets the bridge node to vmid with the top plate in the same two cycles; 2 um left 0.2 LSB at ss_cold} 4290 460 0 0 0.15 0.15 {layer=8}
+T {16 um in eight fingers, as the top-plate reset: resets the bridge node to vmid with the top plate in the same two cycles} 4290 460 0 0 0.15 0.15 {layer=8}
 T {Capacitive DAC, both sides} -800 -200 0 0 0.4 0.4 {layer=4}
