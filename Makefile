@@ -18,7 +18,7 @@ CORNER ?= tt
 
 .PHONY: all netlists cosim convert sim test crossings calibration-whole clean
 
-all: netlists cosim layout model flow activity convert
+all: netlists cosim probe layout model flow activity convert
 
 netlists: $(NETLISTS)
 
@@ -72,11 +72,11 @@ build/cosim/ligaro_ctrl.vvp: $(RTL)
 	@mkdir -p build/cosim
 	$(call IVERILOG,-s ligaro_ctrl_cosim $(RTL) $(KIT_CELLS_V))
 
-# Calibration bench only: the controller inside a probe that prints its residues and weights, and
-# a copy of the co-simulation include that loads it
+# Calibration benches only: the controller inside a probe that prints its residues and weights, the
+# probe taken straight to the shots on C7 and C2, and copies of the co-simulation include that load them
 .PHONY: probe
 
-probe: build/cosim/ctrl_probe.vvp build/cosim/ctrl_probe.spice
+probe: build/cosim/ctrl_probe.vvp build/cosim/ctrl_probe.spice build/cosim/ctrl_shots.vvp build/cosim/ctrl_shots.spice
 
 build/cosim/ctrl_probe.vvp: benches/ctrl_probe.sv $(RTL)
 	@mkdir -p build/cosim
@@ -86,6 +86,15 @@ build/cosim/ctrl_probe.spice: spice/ctrl_cosim.spice
 	@mkdir -p build/cosim
 	sed 's|build/cosim/ligaro_ctrl.vvp|build/cosim/ctrl_probe.vvp|' $< > $@
 	@grep -q 'ctrl_probe.vvp' $@ || { echo "no vvp path replaced in $<"; rm -f $@; exit 1; }
+
+build/cosim/ctrl_shots.vvp: benches/ctrl_shots.sv benches/ctrl_probe.sv $(RTL)
+	@mkdir -p build/cosim
+	$(call IVERILOG,-s ligaro_ctrl_shots benches/ctrl_shots.sv benches/ctrl_probe.sv $(RTL) $(KIT_CELLS_V))
+
+build/cosim/ctrl_shots.spice: spice/ctrl_cosim.spice
+	@mkdir -p build/cosim
+	sed 's|build/cosim/ligaro_ctrl.vvp|build/cosim/ctrl_shots.vvp|' $< > $@
+	@grep -q 'ctrl_shots.vvp' $@ || { echo "no vvp path replaced in $<"; rm -f $@; exit 1; }
 
 # The logic bench runs the controller around the analog macro model
 AFE_MODEL ?= model/ligaro_afe.sv
@@ -202,7 +211,7 @@ sim: netlists cosim flow activity
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Both configurations run even when the first fails, and the target fails if either did.
-test: netlists cosim layout model check-afe flow activity check-ctrl
+test: netlists cosim probe layout model check-afe flow activity check-ctrl
 	tclsh tests/all.tcl
 	status=0; for config in signoff/cdac.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 

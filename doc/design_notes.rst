@@ -87,11 +87,44 @@ Bootstrap gate overstress at ff_cold
    (1.096 V at ss_hot, 1.212 V at tt).
 
 Device voltages above VDD that remain at ff_cold (open)
-   The 1.334 V is MNbottom at hold start: MNoff pulls the gate down while MPgate still joins it to
-   boost_top, which drags boost_bot 45 mV below ground while MNbottom turns on. Turning MPgate off
-   before the gate falls would remove it. The instant peaks of 1.34 to 1.38 V are edge kicks of
-   ordinary gates, which the bench's own standard-cell buffer shows too (sample reaches 1.35 V), so
-   the stress row reads the level held for 100 ps.
+   At ff_cold VDD is 1.32 V, the row's limit, so every device with a full-swing gate sits at
+   the limit, and any kick past a rail that lasts 100 ps fails the row. In the committed cell
+   82 of the 108 devices that the bench checks hold more than 1.32 V, 54 of them by more than
+   1 mV. The largest, 1.334 V on MNbottom, is held at track start, not at hold start as first
+   thought. While the gate charges, the boost capacitor hands it about 130 fC with boost_bot
+   grounded through MNbottom, so boost_bot sits 16 mV below ground for about 200 ps while
+   bottom_on and ``on`` are at VDD. The dip at hold start reaches -27 mV at 0 V input but lasts
+   less than 100 ps. Many other devices exceed the limit by 10 to 50 uV, which is below the
+   simulator's tolerance. Three attempts, all at ff_cold on the bootstrap_stress bench
+   (schematic leaves, extracted core), none kept:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change
+        - held at ff_cold
+        - worst device
+      * - 1
+        - two 2 um PMOS in series from VDD to boost_bot (on ``on_b`` and ``on_late``), feeding
+          it from track start until ``on_late`` rises
+        - 1.3283 V
+        - MNbo2 at hold start, ``on_late`` kicked to 1.331 V by bottom_on
+      * - 2
+        - attempt 1, with the pull-ups of ``on_late``, bottom_on and ``on`` widened (MPdl4 3 um,
+          MPbo2 2 um, MPona and MPonb 2.4 um)
+        - 1.3285 V
+        - hold_sense kicked 8 mV above VDD by the faster fall of ``on``
+      * - 3
+        - attempt 1, with MPdl4 and MPbo2 at 3 um only
+        - 1.3282 V
+        - MNbo2, ``on_late`` still at 1.3305 V
+
+   Attempt 1 gave 1.210 V at tt, 1.096 V at ss_hot and 1.092 V at ss_cold, a gate drive of
+   0.957 to 1.030 V and a sampler SFDR of 81.4 to 101.9 dB, and it costs 4.6 uW. Once the boost
+   capacitor's dip is gone, ordinary gates kicked past the rail set the figure near 1.328 V, and
+   widening their pull-ups moves the kick to the next node. The row stays open at ff_cold with
+   its best figure, 1.334 V in the cell as committed.
 
 Sampler SFDR read through the comparator's input capacitance
    With the comparator in place of the 30 fF stand-ins the held top-plate samples gave 41.7 dB
@@ -399,6 +432,46 @@ Calibration reset too weak for the setup step (found on transistors)
    of the drawn core start 2.4 um further out to make room; the core still passes DRC and LVS
    with the same area.
 
+C2's shots read low at ss_cold (found by calibration_shots)
+   The first runs of the calibration_shots bench (C7 and then C2 measured on transistors by the
+   controller, extracted core) agreed with the model within 0.25 LSB at tt, ss_hot and ff_cold,
+   but at ss_cold C2 read -0.625 LSB against the model's 1.00 LSB. Over the six shots the
+   reading fell from 1.25 to -0.75 LSB while vcal, pulled down to 0.33 V by C2's first setup
+   step, recovered to 0.39 V. Copies of the deck showed the cause to be the top-plate
+   calibration reset, which vcal leaves only 0.7 V of gate drive there. With vcal held by an
+   ideal source at 0.33 V the shots read 0.5 LSB and at 0.39 V -3.25 LSB. Four times the bridge
+   reset alone read -1.25 LSB, twice the top-plate reset with the bridge reset alone 0.25 LSB,
+   and twice or four times both resets a steady 0.75 LSB. At the end of each reset the two top
+   plates sat within 0.2 mV of each other, so the error is not a difference that the reset
+   leaves behind, and we have not pinned down the path by which it enters. Attempts, all on the
+   design with the resized comparator:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - calibration resets
+        - C2 at ss_cold, transistors against model
+        - comparator_noise_input at ss_hot
+      * - 4 um (as before)
+        - -0.625 against 1.00 LSB (committed comparator)
+        - 0.240 LSB
+      * - 8 um in four fingers
+        - 0.31 against 1.08 LSB, still drifting
+        - 0.247 LSB
+      * - 16 um in eight fingers
+        - 1.25 against 1.47 LSB, the same in every shot
+        - 0.256 LSB
+
+   Both resets are now 16 um in eight fingers. The reset block has 21 slots and the switch groups
+   start 14.4 um further out, the core keeps its area and passes DRC and LVS. The wider top-plate
+   reset adds about 26 fF to each top plate, which lowers the attenuation from 0.729 to 0.702 and
+   lifts the comparator noise at the converter's input at ss_hot just past its limit
+   (comparator_noise, extracted core). We chose the calibration, because a W2 stored 0.8 LSB
+   heavy would cost the DNL row at ss_cold, while the noise misses by 2 %. The bridge reset also
+   loads the LSB segment, so the model's residues rose from about 1.0 to 1.4 to 1.5 LSB, which
+   the transistors follow (calibration_shots at tt and ss_cold). Had the whole calibration run at
+   ss_cold with the 4 um resets, W2 would have been stored about 1.7 LSB heavy.
+
 Comparator
 ----------
 
@@ -485,7 +558,10 @@ Noise referred through the wrong gain, and too high at the converter's input (op
    the end of the clear pulse and the latch window and keeps 67 % of its DC gain there. Doubling
    the latch's integration capacitors gave 0.25 LSB in attempt 3 but costs about 9 uW in the
    latch, which is already over its share. A clear pulse whose end tracks the clock period
-   rather than a fixed delay would give ss_hot back its time.
+   rather than a fixed delay would give ss_hot back its time. A sixth change met the row for a
+   while: the bleed resized against the offset raised the preamplifier's gain, and the noise at
+   ss_hot fell to 0.240 LSB (entry on the offset below). The calibration resets widened since
+   then lowered the attenuation, and the row reads 0.256 LSB at ss_hot again (Calibration).
 
 Decision slower at ss_hot
    The narrower latch tail switch lengthens the integration window for less noise, and the
@@ -500,12 +576,31 @@ Bias kicked by the hold step
    now loads the preamplifier with the StrongARM and the equaliser, applies the hold step and
    bounds the final tail current.
 
-Comparator offset above 5 mV (open)
-   Over 8 mismatch seeds at tt the offset ranges from -5.7 to +5.8 mV (sigma 3.5 mV), and two
-   seeds are outside plus and minus 5 mV. By hand, most of it is the latch pair (12 um by
-   0.13 um) seen through a window gain of about 2, followed by the bleed devices, whose 0.4 um
-   unit fingers match poorly and carry 80 % of each branch. Longer latch input devices and
-   larger bleed units, with the bias unit scaled alike, are the next step.
+Comparator offset above 5 mV
+   Over 8 mismatch seeds at tt the offset ranged from -5.7 to +5.8 mV (sigma 3.5 mV,
+   comparator_offset, schematic). The kit draws threshold and length mismatch once per device
+   from its whole gate area, so the bleed's narrow fingers did not matter, only its 4 um2 of
+   gate. With mismatch left on one part at a time, the preamplifier gave about 1.5 mV, most of it
+   the bleed, the latch's input pair about 2.0 mV and the rest of the latch 0.7 mV. The bleed is
+   now eleven units of 0.8 um by 2 um instead of ten of 0.4 um by 1 um, and the bias cell's MN1,
+   MN2 and MS2 use the same unit. The diodes then carry about 16 % of the branch, and the DC gain
+   rises from 2.4 to 3.3 at tt and from 2.2 to 2.7 at ss_hot, which divides the latch's part by
+   as much. The output capacitors shrink from 45 fF to 19 fF to keep the pole at 0.70 ns at
+   ss_hot. We kept the latch pair at 12 um by 0.13 um, because the comparator_noise bench holds
+   its own copy of it. The offset is now -3.9 to +3.9 mV over the 8 seeds (sigma 2.5 mV,
+   schematic). On a second draw of 8 seeds (``--seed 2``) it is -6.0 to +3.4 mV (sigma 3.2 mV),
+   against -8.2 to +5.4 mV (sigma 4.6 mV) before, so the row holds on its seeds but not on every
+   draw. A longer latch pair, with the noise bench's copy changed alike, is the next step. First
+   attempt on the row.
+
+   The noise at the converter's input falls at every corner, because the window gain rises
+   (1.78 at ss_hot). comparator_noise gives 0.240 LSB at ss_hot, 0.183 at tt, 0.155 at ss_cold
+   and 0.161 at ff_cold (schematic comparator, extracted DAC core), so that row was met at
+   ss_hot as well, until the wider calibration resets lowered the attenuation (Calibration, C2's
+   shots read low at ss_cold). Decisions at half an LSB take
+   1.27 ns at ss_hot and 1.51 ns at ss_cold (comparator_hold, schematic). The tail current at
+   ss_cold falls from 16.5 to 16.1 uA (startup, schematic) because the constant-gm core now uses
+   2 um long NMOS, and the latch still draws 33.1 uW at tt.
 
 Bleed ratio drifted over corners
    The bleed sources had 3 um fingers against a bias reference of one 1 um finger, so at ss_cold
@@ -605,6 +700,21 @@ Vector files written from a transient plot
    wrote the time scale and memory past the vectors' end. The bench keeps its results in the
    constant plot and writes them from a plot of their own. ``compose`` also read the input list
    -0.9 -0.3 as one difference, so the inputs are set element by element.
+
+C8's step slow on the extracted core at ss_hot
+   The dac_step bench read 262 ps for C8 at ss_hot on the extracted core, and 3.1 % of the step
+   was still left 1.6 ns after its midpoint. Copies of the deck with one thing changed at a time
+   ruled out the driver (an ideal 20 ps gate edge read 263 ps), the comparator's input (286 ps
+   without it), the bridge node's 31.6 fF to ground (259 ps) and the calibration resets (262 ps).
+   The cause is the switches. C8's bottom plate took 420 ps from 50 to 90 %, because its 0.8 um
+   NMOS drives about 96 fF of extracted line besides its share of C8, and the top plate ran
+   ahead of it and overshot by 11 %. C8's line also kicks its neighbours (37.7 fF to C9's line,
+   5.3 fF to C7's), which pulled C7's plate down by 42 mV behind its 0.24 um PMOS, and their slow
+   return was the 3.1 %. C8's NMOS is now 1.6 um and C7's PMOS 0.48 um on both sides. At ss_hot
+   C8's plate settles with 191 ps and 0.14 % is left at 1.6 ns. The row reads 217 ps at ss_hot
+   and 186 ps at ss_cold, both set by C2 (dac_step, extracted core). Note that C8's top-plate
+   step now overshoots by about 46 % and is back within 0.1 % a nanosecond after its midpoint, so
+   the bench's 50 to 90 % reading for C8 (32 ps) is no time constant. First attempt on the row.
 
 LSB segment light against the MSB segment (open)
    With no mismatch the dac_weights bench gives the LSB segment 0.951 of its nominal weight

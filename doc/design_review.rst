@@ -132,11 +132,13 @@ Cases of the second review
      - cal_reset falls at least half a cycle before the flip. A short transistor bench with the
        real controller measures C2 and C7 on both sides and compares the residues with the model.
      - cal_reset falls a whole cycle before the flip, which the ``logic`` bench checks for every
-       shot. ``calibration_whole`` in the crossings runs the whole calibration on transistors at
-       tt with the real controller, prints each capacitor's residues on both sides next to the
-       model's, and holds the stored weights within 0.25 LSB of the model's (0.156 LSB on commit
-       7f753c6, outside CI, Crossings). A short bench of the C2 and C7 shots that CI could run
-       at every corner is not built (pending).
+       shot. The ``calibration_shots`` bench runs the shots on C7 and then C2 on transistors with
+       the real controller at every corner, three pairs each, and row
+       ``calibration_shot_agreement`` holds the mean residue of each within 0.375 LSB of the
+       model's from the block decks at the same corner. ``calibration_whole`` in the crossings
+       runs the whole calibration on transistors at tt, prints each capacitor's residues on both
+       sides next to the model's, and holds the stored weights within 0.25 LSB of the model's
+       (0.156 LSB on commit 7f753c6, outside CI, Crossings).
    * - 3
      - The routed controller's clock-to-output delay is in no bench, so DAC settling can fail hot
        and slow while every row passes.
