@@ -273,24 +273,24 @@ C {devices/lab_pin.sym} 1660 0 0 0 {name=l116 sig_type=std_logic lab=top_rst_p}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l117 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 0 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {0.6 um: resets the top plate with tau under 1 ns at ss; its 0.1 nA of leakage at 125 C is 0.01 LSB over the hold} 1770 -20 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 1680 160 0 0 {name=MNcal_p model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
+C {devices/nmos_lv.sym} 1680 160 0 0 {name=MNcal_p model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l119 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} 1660 160 0 0 {name=l120 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 1700 190 0 1 {name=l121 sig_type=std_logic lab=vcal}
 C {devices/lab_pin.sym} 1700 160 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {16 um in eight fingers: vcal leaves it 0.7 V of gate drive at ss_cold, where C2's shots on transistors read 1.7 LSB low with 4 um and 0.8 LSB with 8 um (calibration_shots); at 0.15 um the calibration on transistors measured C5 10 LSB off} 1770 140 0 0 0.15 0.15 {layer=8}
+T {4 um in two fingers: settles C2's 240 LSB setup step to 0.012 LSB in the two reset cycles at ss_cold, where vcal leaves 0.7 V of gate drive; at 0.15 um the calibration on transistors measured C5 10 LSB off. Wider ones cost noise and model agreement at ss_hot (design notes)} 1770 140 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 1680 320 0 0 {name=MNbridge_p model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u}
 C {devices/lab_pin.sym} 1700 290 0 1 {name=l123 sig_type=std_logic lab=bridge_p}
 C {devices/lab_pin.sym} 1660 320 0 0 {name=l124 sig_type=std_logic lab=top_rst_p}
 C {devices/lab_pin.sym} 1700 350 0 1 {name=l125 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1700 320 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {8 um: vmid leaves it 0.6 V of gate drive at ss_cold; in hold its Vgs is near -0.5 V, so it hardly leaks} 1770 300 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 1680 480 0 0 {name=MNbridge_cal_p model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
+C {devices/nmos_lv.sym} 1680 480 0 0 {name=MNbridge_cal_p model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
 C {devices/lab_pin.sym} 1700 450 0 1 {name=l127 sig_type=std_logic lab=bridge_p}
 C {devices/lab_pin.sym} 1660 480 0 0 {name=l128 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 1700 510 0 1 {name=l129 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 1700 480 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {16 um in eight fingers, as the top-plate reset: resets the bridge node to vmid with the top plate in the same two cycles} 1770 460 0 0 0.15 0.15 {layer=8}
+T {4 um in two fingers: resets the bridge node to vmid with the top plate in the same two cycles; 2 um left 0.2 LSB at ss_cold} 1770 460 0 0 0.15 0.15 {layer=8}
 T {side n: array} 2480 -90 0 0 0.3 0.3 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 2520 0 0 0 {name=Cn2[23:0] model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 1 {name=l157 sig_type=std_logic lab=top_n}
@@ -484,22 +484,22 @@ C {devices/lab_pin.sym} 4180 0 0 0 {name=l272 sig_type=std_logic lab=top_rst_n}
 C {devices/lab_pin.sym} 4220 30 0 1 {name=l273 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4220 0 0 1 {name=l274 sig_type=std_logic lab=vss}
 T {0.6 um: resets the top plate with tau under 1 ns at ss; its 0.1 nA of leakage at 125 C is 0.01 LSB over the hold} 4290 -20 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 4200 160 0 0 {name=MNcal_n model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
+C {devices/nmos_lv.sym} 4200 160 0 0 {name=MNcal_n model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
 C {devices/lab_pin.sym} 4220 130 0 1 {name=l275 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 4180 160 0 0 {name=l276 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 4220 190 0 1 {name=l277 sig_type=std_logic lab=vcal}
 C {devices/lab_pin.sym} 4220 160 0 1 {name=l278 sig_type=std_logic lab=vss}
-T {16 um in eight fingers: vcal leaves it 0.7 V of gate drive at ss_cold, where C2's shots on transistors read 1.7 LSB low with 4 um and 0.8 LSB with 8 um (calibration_shots); at 0.15 um the calibration on transistors measured C5 10 LSB off} 4290 140 0 0 0.15 0.15 {layer=8}
+T {4 um in two fingers: settles C2's 240 LSB setup step to 0.012 LSB in the two reset cycles at ss_cold, where vcal leaves 0.7 V of gate drive; at 0.15 um the calibration on transistors measured C5 10 LSB off. Wider ones cost noise and model agreement at ss_hot (design notes)} 4290 140 0 0 0.15 0.15 {layer=8}
 C {devices/nmos_lv.sym} 4200 320 0 0 {name=MNbridge_n model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u}
 C {devices/lab_pin.sym} 4220 290 0 1 {name=l279 sig_type=std_logic lab=bridge_n}
 C {devices/lab_pin.sym} 4180 320 0 0 {name=l280 sig_type=std_logic lab=top_rst_n}
 C {devices/lab_pin.sym} 4220 350 0 1 {name=l281 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 4220 320 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {8 um: vmid leaves it 0.6 V of gate drive at ss_cold; in hold its Vgs is near -0.5 V, so it hardly leaks} 4290 300 0 0 0.15 0.15 {layer=8}
-C {devices/nmos_lv.sym} 4200 480 0 0 {name=MNbridge_cal_n model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 ad=2.72p as=3.4p pd=18.72u ps=23.4u}
+C {devices/nmos_lv.sym} 4200 480 0 0 {name=MNbridge_cal_n model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
 C {devices/lab_pin.sym} 4220 450 0 1 {name=l283 sig_type=std_logic lab=bridge_n}
 C {devices/lab_pin.sym} 4180 480 0 0 {name=l284 sig_type=std_logic lab=cal_reset}
 C {devices/lab_pin.sym} 4220 510 0 1 {name=l285 sig_type=std_logic lab=vmid}
 C {devices/lab_pin.sym} 4220 480 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {16 um in eight fingers, as the top-plate reset: resets the bridge node to vmid with the top plate in the same two cycles} 4290 460 0 0 0.15 0.15 {layer=8}
+T {4 um in two fingers: resets the bridge node to vmid with the top plate in the same two cycles; 2 um left 0.2 LSB at ss_cold} 4290 460 0 0 0.15 0.15 {layer=8}
 T {Capacitive DAC, both sides} -800 -200 0 0 0.4 0.4 {layer=4}

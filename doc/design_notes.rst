@@ -432,7 +432,7 @@ Calibration reset too weak for the setup step (found on transistors)
    of the drawn core start 2.4 um further out to make room; the core still passes DRC and LVS
    with the same area.
 
-C2's shots read low at ss_cold (found by calibration_shots)
+C2's shots read low at ss_cold (found by calibration_shots, open)
    The first runs of the calibration_shots bench (C7 and then C2 measured on transistors by the
    controller, extracted core) agreed with the model within 0.25 LSB at tt, ss_hot and ff_cold,
    but at ss_cold C2 read -0.625 LSB against the model's 1.00 LSB. Over the six shots the
@@ -443,8 +443,8 @@ C2's shots read low at ss_cold (found by calibration_shots)
    reset alone read -1.25 LSB, twice the top-plate reset with the bridge reset alone 0.25 LSB,
    and twice or four times both resets a steady 0.75 LSB. At the end of each reset the two top
    plates sat within 0.2 mV of each other, so the error is not a difference that the reset
-   leaves behind, and we have not pinned down the path by which it enters. Attempts, all on the
-   design with the resized comparator:
+   leaves behind, and we have not pinned down the path by which it enters. Attempts, all with
+   the resized comparator:
 
    .. list-table::
       :header-rows: 1
@@ -452,8 +452,8 @@ C2's shots read low at ss_cold (found by calibration_shots)
       * - calibration resets
         - C2 at ss_cold, transistors against model
         - comparator_noise_input at ss_hot
-      * - 4 um (as before)
-        - -0.625 against 1.00 LSB (committed comparator)
+      * - 4 um (first run, comparator before resizing)
+        - -0.625 against 1.00 LSB
         - 0.240 LSB
       * - 8 um in four fingers
         - 0.31 against 1.08 LSB, still drifting
@@ -462,15 +462,14 @@ C2's shots read low at ss_cold (found by calibration_shots)
         - 1.25 against 1.47 LSB, the same in every shot
         - 0.256 LSB
 
-   Both resets are now 16 um in eight fingers. The reset block has 21 slots and the switch groups
-   start 14.4 um further out, the core keeps its area and passes DRC and LVS. The wider top-plate
-   reset adds about 26 fF to each top plate, which lowers the attenuation from 0.729 to 0.702 and
-   lifts the comparator noise at the converter's input at ss_hot just past its limit
-   (comparator_noise, extracted core). We chose the calibration, because a W2 stored 0.8 LSB
-   heavy would cost the DNL row at ss_cold, while the noise misses by 2 %. The bridge reset also
-   loads the LSB segment, so the model's residues rose from about 1.0 to 1.4 to 1.5 LSB, which
-   the transistors follow (calibration_shots at tt and ss_cold). Had the whole calibration run at
-   ss_cold with the 4 um resets, W2 would have been stored about 1.7 LSB heavy.
+   The 16 um resets met the row at every corner in the CI run of commit a066882 (0.22 to
+   0.31 LSB), but they add about 26 fF to each top plate, which lowered the attenuation from
+   0.729 to 0.702, and in the same run the convert bench at ss_hot gave codes 360 and 663 at
+   -30 and +30 % against the model's 358 and 665, 2 LSB apart against the specification's
+   1 LSB. The resets are back at 4 um, which keeps both rows of the specification, and the row
+   stays open at ss_cold. Had the whole calibration run at ss_cold with them, W2 would have been
+   stored about 1.7 LSB heavy. A reset gate driven above VDD during the calibration, which adds
+   no junction to the top plate, is the next step.
 
 Comparator
 ----------
@@ -521,7 +520,7 @@ Equaliser burned 25 uW
    rppd resistor brings it to about 15 uW, much of which is the resistor's own capacitance and
    the crossing current of the inverter on the slow ramp.
 
-Noise referred through the wrong gain, and too high at the converter's input (open)
+Noise referred through the wrong gain, and too high at the converter's input
    The latch's noise used to be referred through the preamplifier's DC gain. The comparator_noise
    bench now also runs the clocked comparator at plus and minus 0.43 mV, takes the mean
    preamplifier output over the latch window, and refers the latch's part through that gain.
@@ -558,10 +557,9 @@ Noise referred through the wrong gain, and too high at the converter's input (op
    the end of the clear pulse and the latch window and keeps 67 % of its DC gain there. Doubling
    the latch's integration capacitors gave 0.25 LSB in attempt 3 but costs about 9 uW in the
    latch, which is already over its share. A clear pulse whose end tracks the clock period
-   rather than a fixed delay would give ss_hot back its time. A sixth change met the row for a
-   while: the bleed resized against the offset raised the preamplifier's gain, and the noise at
-   ss_hot fell to 0.240 LSB (entry on the offset below). The calibration resets widened since
-   then lowered the attenuation, and the row reads 0.256 LSB at ss_hot again (Calibration).
+   rather than a fixed delay would give ss_hot back its time. In the end a sixth change met the
+   row: the bleed resized against the offset raised the preamplifier's gain, and the noise at
+   ss_hot fell to 0.240 LSB (entry on the offset below).
 
 Decision slower at ss_hot
    The narrower latch tail switch lengthens the integration window for less noise, and the
@@ -595,9 +593,8 @@ Comparator offset above 5 mV
 
    The noise at the converter's input falls at every corner, because the window gain rises
    (1.78 at ss_hot). comparator_noise gives 0.240 LSB at ss_hot, 0.183 at tt, 0.155 at ss_cold
-   and 0.161 at ff_cold (schematic comparator, extracted DAC core), so that row was met at
-   ss_hot as well, until the wider calibration resets lowered the attenuation (Calibration, C2's
-   shots read low at ss_cold). Decisions at half an LSB take
+   and 0.161 at ff_cold (schematic comparator, extracted DAC core), so that row is now met at
+   ss_hot as well. Decisions at half an LSB take
    1.27 ns at ss_hot and 1.51 ns at ss_cold (comparator_hold, schematic). The tail current at
    ss_cold falls from 16.5 to 16.1 uA (startup, schematic) because the constant-gm core now uses
    2 um long NMOS, and the latch still draws 33.1 uW at tt.

@@ -135,7 +135,8 @@ Cases of the second review
        shot. The ``calibration_shots`` bench runs the shots on C7 and then C2 on transistors with
        the real controller at every corner, three pairs each, and row
        ``calibration_shot_agreement`` holds the mean residue of each within 0.375 LSB of the
-       model's from the block decks at the same corner. ``calibration_whole`` in the crossings
+       model's from the block decks at the same corner. It misses at ss_cold, where the
+       top-plate calibration reset is too weak (pending, design notes, Calibration). ``calibration_whole`` in the crossings
        runs the whole calibration on transistors at tt, prints each capacitor's residues on both
        sides next to the model's, and holds the stored weights within 0.25 LSB of the model's
        (0.156 LSB on commit 7f753c6, outside CI, Crossings).

@@ -20,8 +20,8 @@ set bus_start 78.5
 set bus_pitch 1.1
 set nmos_y 0.0
 set pmos_y 5.2
-# first switch group, beyond the reset block's 21 slots of 1.2 um
-set switch_start 26.8
+# first switch group, beyond the reset block's nine slots of 1.2 um
+set switch_start 12.4
 set strap_y 2.2
 set stair_y 9.6
 set stair_pitch 1.1
@@ -387,22 +387,10 @@ foreach s {-1 1} {
 }
 
 # Reset block at the centre, from the centre line outwards: vcal reset and bridge calibration
-# reset (eight fingers of 2 um each), bridge reset (four fingers of 2 um) and top-plate reset
+# reset (two fingers of 2 um each), bridge reset (four fingers of 2 um) and top-plate reset
 set resets {
     {2.0 D top S vcal cal}
     {2.0 D top S vcal cal}
-    {2.0 D top S vcal cal}
-    {2.0 D top S vcal cal}
-    {2.0 D top S vcal cal}
-    {2.0 D top S vcal cal}
-    {2.0 D top S vcal cal}
-    {2.0 D top S vcal cal}
-    {2.0 D bridge S vmid cal}
-    {2.0 D bridge S vmid cal}
-    {2.0 D bridge S vmid cal}
-    {2.0 D bridge S vmid cal}
-    {2.0 D bridge S vmid cal}
-    {2.0 D bridge S vmid cal}
     {2.0 D bridge S vmid cal}
     {2.0 D bridge S vmid cal}
     {2.0 D bridge S vmid track}
@@ -432,12 +420,9 @@ foreach s {-1 1} {
         lappend reach($prefix,$gate) $slot
         set slot [expr {$slot + 1.2}]
     }
-    # Each stripe also runs 0.3 um past its riser's via, which would otherwise sit at its end (V3.c1)
-    foreach net {top bridge} riser [list $top_riser $bridge_riser] {
+    foreach net {top bridge} {
         set y [dict get $levels $net]
-        set low [tcl::mathfunc::min {*}$reach($prefix,$net) [expr {$riser - 0.2}]]
-        set high [tcl::mathfunc::max {*}$reach($prefix,$net) [expr {$riser + 0.2}]]
-        rect m3 [expr {$low - 0.1}] [expr {$y - 0.15}] [expr {$high + 0.1}] [expr {$y + 0.15}]
+        rect m3 [expr {[tcl::mathfunc::min {*}$reach($prefix,$net)] - 0.1}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$reach($prefix,$net)] + 0.1}] [expr {$y + 0.15}]
     }
     rect m2 [expr {[tcl::mathfunc::min {*}$reach($prefix,track)] - 0.1}] -2.0 [expr {[tcl::mathfunc::max {*}$reach($prefix,track)] + 0.1}] -1.8
     tag top_rst_$prefix m2 [lindex $reach($prefix,track) 0] -1.9
