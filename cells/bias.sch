@@ -17,8 +17,8 @@ C {devices/nmos_lv.sym} 0 150 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=0
 T {unit of the bleed, 1.65 uA at tt. Long and wide for the bleed's matching} 60 110 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 900 150 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=3.2u l=2u ng=4 ad=0.608p as=0.848p pd=4.72u ps=6.92u}
 T {four MN1 units, K = 4} 960 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R1 model=rhigh spiceprefix=X w=0.5e-6 l=18e-6 body=vss b=0 m=1}
-T {about 53 kohm. The rhigh TC raises the current when hot, where the preamp needs it} 40 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 model=rppd spiceprefix=X w=1e-6 l=220e-6 body=vss b=0 m=1}
+T {about 57 kohm. rppd for its small spread over corners, so the fast corner does not double the tail when hot} 40 260 0 0 0.2 0.2 {}
 T {Start-up} -80 430 0 0 0.35 0.35 {}
 C {sg13g2_pr/rhigh.sym} 0 550 0 0 {name=R2 model=rhigh spiceprefix=X w=0.5e-6 l=600e-6 body=vss b=0 m=1}
 T {about 1.8 Mohm, 0.6 uA standing current} 40 510 0 0 0.2 0.2 {}

@@ -19,11 +19,11 @@ T {Input pair} -80 130 0 0 0.35 0.35 {}
 C {devices/pmos_lv.sym} 0 250 0 0 {name=M1 model=sg13_lv_pmos spiceprefix=X w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u}
 T {L = 0.5 um gives the lowest PMOS threshold, W gives gm/Id near 17} 60 210 0 0 0.2 0.2 {}
 C {devices/pmos_lv.sym} 900 250 0 0 {name=M2 model=sg13_lv_pmos spiceprefix=X w=40u l=0.5u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u}
-T {matches M1, bulk on the tail node for no body effect} 960 210 0 0 0.2 0.2 {}
+T {matches M1. Bulks on vdd: the body effect lifts the tail and leaves room for the diode} 960 210 0 0 0.2 0.2 {}
 T {Loads} -80 380 0 0 0.35 0.35 {}
-C {devices/nmos_lv.sym} 0 500 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
-T {diode, 12/0.5 holds VGS under 0.35 V at ss_cold} 60 460 0 0 0.2 0.2 {}
-C {devices/nmos_lv.sym} 900 500 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=12u l=0.5u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u}
+C {devices/nmos_lv.sym} 0 500 0 0 {name=MD1 model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
+T {diode, long and narrow so its VGS keeps the bleed saturated when hot and barely moves with temperature} 60 460 0 0 0.2 0.2 {}
+C {devices/nmos_lv.sym} 900 500 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
 T {matches MD1} 960 460 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 0 650 0 0 {name=MB1 model=sg13_lv_nmos spiceprefix=X w=8.8u l=2u ng=11 ad=1.792p as=1.792p pd=14.08u ps=14.08u}
 T {bleed, eleven bias units, takes about 84 % of the branch for a gain of 3.3 at tt, which shrinks the latch's part of the offset. Units of 0.8/2 um for matching} 60 610 0 0 0.2 0.2 {}
@@ -36,11 +36,11 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l15 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l16 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 220 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 880 250 0 0 {name=l18 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 920 280 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 250 0 1 {name=l20 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 920 250 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l21 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -58,9 +58,9 @@ C {devices/lab_pin.sym} 880 650 0 0 {name=l34 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 920 680 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Output capacitors} -80 780 0 0 0.35 0.35 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CL1 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CL1 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 T {about 19 fF, with the diodes sets the pole at 0.70 ns at ss_hot and so the noise bandwidth. The equaliser clears what the slower output would remember} 40 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CL2 model=cap_cmim w=3.5u l=3.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CL2 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 T {matches CL1} 940 860 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l37 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l38 sig_type=std_logic lab=vss}
