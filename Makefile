@@ -198,8 +198,16 @@ build/model/afe_tb.vvp: tests/afe_tb.sv model/ligaro_afe.sv
 	@mkdir -p build/model
 	iverilog -g2012 -s afe_tb -o $@ $^
 
+# Files with a partial or mixed weight set must stop the model
+AFE_REFUSED := tests/cases/afe_some_sides.txt tests/cases/afe_mixed_sets.txt
+
 check-afe: build/model/afe_tb.vvp
-	vvp -n $< +afe=tests/cases/afe_known.txt
+	vvp -n $< +afe=tests/cases/afe_known.txt +sides=tests/cases/afe_sides.txt
+	@for file in $(AFE_REFUSED); do \
+		if vvp -n $< +afe=$$file > build/model/afe_refused.log 2>&1 \
+			|| ! grep -q 'ligaro_afe: .*give all of w2' build/model/afe_refused.log; then \
+			echo "ligaro_afe did not refuse $$file"; cat build/model/afe_refused.log; exit 1; fi; \
+		echo "ligaro_afe refused $$file"; done
 # end of model
 
 

@@ -1,4 +1,4 @@
-* Ligaro DAC weights: a step on each bottom plate of side P in turn, top plates reset to balance before each
+* Ligaro DAC weights: a step on each bottom plate of side P in turn, then of side N, top plates reset to balance before each
 
 * one capacitor every 20 ns: reset 0 to 4 ns, read at 6 ns, bottom plate to ground at 7 ns, read at 17 ns,
 * back to VREF at 18 ns
@@ -9,7 +9,7 @@
 .param treturn = 18n
 .param tedge = 100p
 .param tbbm = 500p
-.param tstop = {11*period}
+.param tstop = {22*period}
 
 * supplies and references, each through its source impedance
 vdd vdd 0 {vdd}
@@ -34,8 +34,8 @@ vtop_rst top_rst_src 0 0
 rtop_rst_p top_rst_src top_rst_p 100
 rtop_rst_n top_rst_src top_rst_n 100
 
-* Side P: in its own slot each capacitor's PMOS opens, then its NMOS closes, and back. Side N holds
-* every bottom plate at VREF.
+* Side P in slots 0 to 10, then side N in slots 11 to 21: in its own slot each capacitor's PMOS
+* opens, then its NMOS closes, and back. Every other bottom plate stays at VREF.
 vgp2 gp2_src 0 pwl(0 0 {0*period+tstep} 0 {0*period+tstep+tedge} {vdd} {0*period+treturn+tbbm} {vdd} {0*period+treturn+tbbm+tedge} 0)
 rgp2 gp2_src gp_p2 100
 vgn2 gn2_src 0 pwl(0 0 {0*period+tstep+tbbm} 0 {0*period+tstep+tbbm+tedge} {vdd} {0*period+treturn} {vdd} {0*period+treturn+tedge} 0)
@@ -80,29 +80,50 @@ vgp12 gp12_src 0 pwl(0 0 {10*period+tstep} 0 {10*period+tstep+tedge} {vdd} {10*p
 rgp12 gp12_src gp_p12 100
 vgn12 gn12_src 0 pwl(0 0 {10*period+tstep+tbbm} 0 {10*period+tstep+tbbm+tedge} {vdd} {10*period+treturn} {vdd} {10*period+treturn+tedge} 0)
 rgn12 gn12_src gn_p12 100
-vhold_n hold_n_src 0 0
-rgp_n2 hold_n_src gp_n2 100
-rgn_n2 hold_n_src gn_n2 100
-rgp_n3 hold_n_src gp_n3 100
-rgn_n3 hold_n_src gn_n3 100
-rgp_n4 hold_n_src gp_n4 100
-rgn_n4 hold_n_src gn_n4 100
-rgp_n5 hold_n_src gp_n5 100
-rgn_n5 hold_n_src gn_n5 100
-rgp_n6 hold_n_src gp_n6 100
-rgn_n6 hold_n_src gn_n6 100
-rgp_n7 hold_n_src gp_n7 100
-rgn_n7 hold_n_src gn_n7 100
-rgp_n8 hold_n_src gp_n8 100
-rgn_n8 hold_n_src gn_n8 100
-rgp_n9 hold_n_src gp_n9 100
-rgn_n9 hold_n_src gn_n9 100
-rgp_n10 hold_n_src gp_n10 100
-rgn_n10 hold_n_src gn_n10 100
-rgp_n11 hold_n_src gp_n11 100
-rgn_n11 hold_n_src gn_n11 100
-rgp_n12 hold_n_src gp_n12 100
-rgn_n12 hold_n_src gn_n12 100
+vgp_n2 gp_n2_src 0 pwl(0 0 {11*period+tstep} 0 {11*period+tstep+tedge} {vdd} {11*period+treturn+tbbm} {vdd} {11*period+treturn+tbbm+tedge} 0)
+rgp_n2 gp_n2_src gp_n2 100
+vgn_n2 gn_n2_src 0 pwl(0 0 {11*period+tstep+tbbm} 0 {11*period+tstep+tbbm+tedge} {vdd} {11*period+treturn} {vdd} {11*period+treturn+tedge} 0)
+rgn_n2 gn_n2_src gn_n2 100
+vgp_n3 gp_n3_src 0 pwl(0 0 {12*period+tstep} 0 {12*period+tstep+tedge} {vdd} {12*period+treturn+tbbm} {vdd} {12*period+treturn+tbbm+tedge} 0)
+rgp_n3 gp_n3_src gp_n3 100
+vgn_n3 gn_n3_src 0 pwl(0 0 {12*period+tstep+tbbm} 0 {12*period+tstep+tbbm+tedge} {vdd} {12*period+treturn} {vdd} {12*period+treturn+tedge} 0)
+rgn_n3 gn_n3_src gn_n3 100
+vgp_n4 gp_n4_src 0 pwl(0 0 {13*period+tstep} 0 {13*period+tstep+tedge} {vdd} {13*period+treturn+tbbm} {vdd} {13*period+treturn+tbbm+tedge} 0)
+rgp_n4 gp_n4_src gp_n4 100
+vgn_n4 gn_n4_src 0 pwl(0 0 {13*period+tstep+tbbm} 0 {13*period+tstep+tbbm+tedge} {vdd} {13*period+treturn} {vdd} {13*period+treturn+tedge} 0)
+rgn_n4 gn_n4_src gn_n4 100
+vgp_n5 gp_n5_src 0 pwl(0 0 {14*period+tstep} 0 {14*period+tstep+tedge} {vdd} {14*period+treturn+tbbm} {vdd} {14*period+treturn+tbbm+tedge} 0)
+rgp_n5 gp_n5_src gp_n5 100
+vgn_n5 gn_n5_src 0 pwl(0 0 {14*period+tstep+tbbm} 0 {14*period+tstep+tbbm+tedge} {vdd} {14*period+treturn} {vdd} {14*period+treturn+tedge} 0)
+rgn_n5 gn_n5_src gn_n5 100
+vgp_n6 gp_n6_src 0 pwl(0 0 {15*period+tstep} 0 {15*period+tstep+tedge} {vdd} {15*period+treturn+tbbm} {vdd} {15*period+treturn+tbbm+tedge} 0)
+rgp_n6 gp_n6_src gp_n6 100
+vgn_n6 gn_n6_src 0 pwl(0 0 {15*period+tstep+tbbm} 0 {15*period+tstep+tbbm+tedge} {vdd} {15*period+treturn} {vdd} {15*period+treturn+tedge} 0)
+rgn_n6 gn_n6_src gn_n6 100
+vgp_n7 gp_n7_src 0 pwl(0 0 {16*period+tstep} 0 {16*period+tstep+tedge} {vdd} {16*period+treturn+tbbm} {vdd} {16*period+treturn+tbbm+tedge} 0)
+rgp_n7 gp_n7_src gp_n7 100
+vgn_n7 gn_n7_src 0 pwl(0 0 {16*period+tstep+tbbm} 0 {16*period+tstep+tbbm+tedge} {vdd} {16*period+treturn} {vdd} {16*period+treturn+tedge} 0)
+rgn_n7 gn_n7_src gn_n7 100
+vgp_n8 gp_n8_src 0 pwl(0 0 {17*period+tstep} 0 {17*period+tstep+tedge} {vdd} {17*period+treturn+tbbm} {vdd} {17*period+treturn+tbbm+tedge} 0)
+rgp_n8 gp_n8_src gp_n8 100
+vgn_n8 gn_n8_src 0 pwl(0 0 {17*period+tstep+tbbm} 0 {17*period+tstep+tbbm+tedge} {vdd} {17*period+treturn} {vdd} {17*period+treturn+tedge} 0)
+rgn_n8 gn_n8_src gn_n8 100
+vgp_n9 gp_n9_src 0 pwl(0 0 {18*period+tstep} 0 {18*period+tstep+tedge} {vdd} {18*period+treturn+tbbm} {vdd} {18*period+treturn+tbbm+tedge} 0)
+rgp_n9 gp_n9_src gp_n9 100
+vgn_n9 gn_n9_src 0 pwl(0 0 {18*period+tstep+tbbm} 0 {18*period+tstep+tbbm+tedge} {vdd} {18*period+treturn} {vdd} {18*period+treturn+tedge} 0)
+rgn_n9 gn_n9_src gn_n9 100
+vgp_n10 gp_n10_src 0 pwl(0 0 {19*period+tstep} 0 {19*period+tstep+tedge} {vdd} {19*period+treturn+tbbm} {vdd} {19*period+treturn+tbbm+tedge} 0)
+rgp_n10 gp_n10_src gp_n10 100
+vgn_n10 gn_n10_src 0 pwl(0 0 {19*period+tstep+tbbm} 0 {19*period+tstep+tbbm+tedge} {vdd} {19*period+treturn} {vdd} {19*period+treturn+tedge} 0)
+rgn_n10 gn_n10_src gn_n10 100
+vgp_n11 gp_n11_src 0 pwl(0 0 {20*period+tstep} 0 {20*period+tstep+tedge} {vdd} {20*period+treturn+tbbm} {vdd} {20*period+treturn+tbbm+tedge} 0)
+rgp_n11 gp_n11_src gp_n11 100
+vgn_n11 gn_n11_src 0 pwl(0 0 {20*period+tstep+tbbm} 0 {20*period+tstep+tbbm+tedge} {vdd} {20*period+treturn} {vdd} {20*period+treturn+tedge} 0)
+rgn_n11 gn_n11_src gn_n11 100
+vgp_n12 gp_n12_src 0 pwl(0 0 {21*period+tstep} 0 {21*period+tstep+tedge} {vdd} {21*period+treturn+tbbm} {vdd} {21*period+treturn+tbbm+tedge} 0)
+rgp_n12 gp_n12_src gp_n12 100
+vgn_n12 gn_n12_src 0 pwl(0 0 {21*period+tstep+tbbm} 0 {21*period+tstep+tbbm+tedge} {vdd} {21*period+treturn} {vdd} {21*period+treturn+tedge} 0)
+rgn_n12 gn_n12_src gn_n12 100
 
 xdac top_p top_n
 + bp_p2 bp_p3 bp_p4 bp_p5 bp_p6 bp_p7 bp_p8 bp_p9 bp_p10 bp_p11 bp_p12
@@ -127,12 +148,14 @@ set num_threads=1
 save top_p top_n
 run
 
-* top-plate step of each capacitor, differential, from its slot. A failed meas keeps its old value.
+* Top-plate step of each capacitor, differential, from its slot. A bottom plate of side N to ground
+* lowers top_n and so raises the difference, and its step is negated to come out positive. A
+* failed meas keeps its old value.
 let unset = -1e9
 let failed = 0
-let step = vector(11)
+let step = vector(22)
 let slot = 0
-while slot lt 11
+while slot lt 22
   let t_before = slot*period_cs + tbefore_cs
   let t_after = slot*period_cs + tafter_cs
   let top_p0 = unset
@@ -144,7 +167,7 @@ while slot lt 11
   meas tran top_n0 find v(top_n) at=$&t_before
   meas tran top_n1 find v(top_n) at=$&t_after
   let failed = failed + (top_p0 eq unset) + (top_p1 eq unset) + (top_n0 eq unset) + (top_n1 eq unset)
-  let step[slot] = (top_p0 - top_n0) - (top_p1 - top_n1)
+  let step[slot] = ((top_p0 - top_n0) - (top_p1 - top_n1)) * (1 - 2*(slot ge 11))
   let slot = slot + 1
 end
 if failed gt 0
@@ -152,8 +175,9 @@ if failed gt 0
   quit 1
 end
 
-* Weights in LSB. Each segment is scaled by its own sum (500 and 11.5 LSB), so that an array without
-* mismatch gives the nominal weights; the LSB segment's gain against the MSB segment is printed apart.
+* Weights in LSB. Each segment of each side is scaled by its own sum (500 and 11.5 LSB), so that an
+* array without mismatch gives the nominal weights; the LSB segment's gain against the MSB segment
+* is printed apart.
 let nominal = vector(11)
 let nominal[0] = 240
 let nominal[1] = 120
@@ -166,21 +190,45 @@ let nominal[7] = 3
 let nominal[8] = 2
 let nominal[9] = 1
 let nominal[10] = 0.5
-let msb_sum = step[0] + step[1] + step[2] + step[3] + step[4] + step[5]
-let lsb_sum = step[6] + step[7] + step[8] + step[9] + step[10]
-let weight = vector(11)
+let msb_sum_p = step[0] + step[1] + step[2] + step[3] + step[4] + step[5]
+let lsb_sum_p = step[6] + step[7] + step[8] + step[9] + step[10]
+let msb_sum_n = step[11] + step[12] + step[13] + step[14] + step[15] + step[16]
+let lsb_sum_n = step[17] + step[18] + step[19] + step[20] + step[21]
+let weight = vector(22)
+let error = vector(22)
 let slot = 0
-while slot lt 11
+while slot lt 22
+  let index = slot - 11*(slot ge 11)
   if slot lt 6
-    let weight[slot] = 500*step[slot]/msb_sum
+    let weight[slot] = 500*step[slot]/msb_sum_p
   else
-    let weight[slot] = 11.5*step[slot]/lsb_sum
+    if slot lt 11
+      let weight[slot] = 11.5*step[slot]/lsb_sum_p
+    else
+      if slot lt 17
+        let weight[slot] = 500*step[slot]/msb_sum_n
+      else
+        let weight[slot] = 11.5*step[slot]/lsb_sum_n
+      end
+    end
   end
+  let error[slot] = weight[slot] - nominal[index]
   let slot = slot + 1
 end
-let error = weight - nominal
-let msb_error = error[0,5]
-let lsb_error = error[6,10]
+
+* largest errors over both sides
+let msb_error_max_lsb = vecmax(abs(error[0,5]))
+let msb_error_n = vecmax(abs(error[11,16]))
+if msb_error_n gt msb_error_max_lsb
+  let msb_error_max_lsb = msb_error_n
+end
+let lsb_error_max_lsb = vecmax(abs(error[6,10]))
+let lsb_error_n = vecmax(abs(error[17,21]))
+if lsb_error_n gt lsb_error_max_lsb
+  let lsb_error_max_lsb = lsb_error_n
+end
+
+* side P, the figures the model has always read
 let w2_lsb = weight[0]
 let w3_lsb = weight[1]
 let w4_lsb = weight[2]
@@ -192,11 +240,29 @@ let w9_lsb = weight[7]
 let w10_lsb = weight[8]
 let w11_lsb = weight[9]
 let w12_lsb = weight[10]
-let msb_error_max_lsb = vecmax(abs(msb_error))
-let lsb_error_max_lsb = vecmax(abs(lsb_error))
-let lsb_segment_gain = (lsb_sum/11.5)/(msb_sum/500)
+let lsb_segment_gain = (lsb_sum_p/11.5)/(msb_sum_p/500)
 let c2_step_mv = step[0]*1e3
+
+* side N
+let wn2_lsb = weight[11]
+let wn3_lsb = weight[12]
+let wn4_lsb = weight[13]
+let wn5_lsb = weight[14]
+let wn6_lsb = weight[15]
+let wn7_lsb = weight[16]
+let wn8_lsb = weight[17]
+let wn9_lsb = weight[18]
+let wn10_lsb = weight[19]
+let wn11_lsb = weight[20]
+let wn12_lsb = weight[21]
+let lsb_segment_gain_n = (lsb_sum_n/11.5)/(msb_sum_n/500)
+
+* largest P-N difference of one capacitor, each side on its own segment scale
+let side_difference_max_lsb = vecmax(abs(weight[0,10] - weight[11,21]))
+
 print w2_lsb w3_lsb w4_lsb w5_lsb w6_lsb w7_lsb w8_lsb w9_lsb w10_lsb w11_lsb w12_lsb
-print msb_error_max_lsb lsb_error_max_lsb lsb_segment_gain c2_step_mv
+print wn2_lsb wn3_lsb wn4_lsb wn5_lsb wn6_lsb wn7_lsb wn8_lsb wn9_lsb wn10_lsb wn11_lsb wn12_lsb
+print msb_error_max_lsb lsb_error_max_lsb lsb_segment_gain lsb_segment_gain_n c2_step_mv
+print side_difference_max_lsb
 .endc
 .end

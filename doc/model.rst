@@ -16,7 +16,7 @@ It heads for a target with the DAC's time constant, so at time t
    d(t) = target + (d0 - target) exp(-(t - t0) / tau_dac)
 
 from the value d0 that it had at the last event t0. One LSB is 2 VREF / 1024 = 1.953125 mV at the
-input, and a capacitor's weight W(k) is in LSB.
+input. Each side has its own weights, Wp(k) for side P and Wn(k) for side N, in LSB.
 
 Sampler
    While ``sample`` is high the top plates sit at ground (d = 0) and the bottom plates follow the
@@ -27,7 +27,11 @@ Sampler
 
 DAC
    A bit of ``dac_p`` going high moves C(i+2) of side P from VREF to ground and lowers top_p by
-   attenuation x W(i+2) LSB; ``dac_n`` does the same to top_n. The move starts ``launch_ns``
+   attenuation x Wp(i+2) LSB, and a bit of ``dac_n`` lowers top_n by attenuation x Wn(i+2) LSB.
+   A conversion switches whichever side's top plate is higher, so the P-N mismatch of each
+   capacitor reaches the codes, although calibration stores the mean of the two sides. For
+   example, with Wp(2) = 240.2 and Wn(2) = 239.8, setting bit 0 of both sides lowers d by
+   attenuation x 0.4 LSB. The move starts ``launch_ns``
    after the falling clock edge on which the bit changed (at once if the bit changed later than
    that) and settles with ``tau_dac_ps``. Calibration resets hold d at 0 while ``cal_reset`` is
    high, and when it falls both plates keep their charge plus a kT/C draw, so every later move
@@ -48,6 +52,9 @@ Parameters
 
 The parameter file is named by ``+afe=FILE`` and holds one ``name value`` pair a line, with ``#``
 comments. A missing file, an unknown name, a garbled line or a missing parameter stops the run.
+The weights come either as ``w2`` .. ``w12`` for both sides alike, or as ``wp2`` .. ``wp12`` and
+``wn2`` .. ``wn12``. A file that gives only part of a set, or the common set beside the sides'
+ones, stops the run too.
 
 .. list-table::
    :header-rows: 1
@@ -56,15 +63,20 @@ comments. A missing file, an unknown name, a garbled line or a missing parameter
    * - name
      - unit
      - meaning, and where ``model/blocks.tcl`` takes it from
+   * - wp2 .. wp12, wn2 .. wn12
+     - LSB
+     - True weights of C2 to C12 of side P and of side N on the input's scale, where each
+       side's eleven add up to 512 on their own. From ``dac_weights`` on the extracted array,
+       which steps every capacitor of side P and then of side N, each side's LSB segment put
+       back on its MSB segment's scale with its own gain (``lsb_segment_gain``,
+       ``lsb_segment_gain_n``).
    * - w2 .. w12
      - LSB
-     - True weights of C2 to C12 on the input's scale, where the eleven add up to 512. From
-       ``dac_weights`` on the extracted array, the LSB segment put back on the MSB segment's
-       scale with ``lsb_segment_gain``.
+     - One set for both sides, in place of the two above. The test cases use it.
    * - attenuation
      -
-     - Top-plate difference per volt of input. From ``comparator_noise`` (C2's step with the
-       comparator on the top plates), referred to the true W2.
+     - Top-plate difference per volt of input. From ``comparator_noise`` (C2's step on both sides
+       with the comparator on the top plates), referred to the mean of Wp2 and Wn2.
    * - offset_uv
      - uV
      - Comparator offset on the top plates, from ``comparator_offset``.
@@ -86,7 +98,8 @@ comments. A missing file, an unknown name, a garbled line or a missing parameter
    * - kt_c_uv
      - uV rms
      - sqrt(2 kT / C) on d, with C the top plate's capacitance: the switched units (one
-       cap_cmim unit simulated at the corner, 51.15 units) over the attenuation.
+       cap_cmim unit simulated at the corner, 51.15 units, the mean of the two sides) over the
+       attenuation.
    * - dead_ns
      - ns
      - Optional, 0 by default.
@@ -149,7 +162,8 @@ seed, then one model run with calibration, the tone and the ramp, and prints:
      - largest absolute DNL of the codes either side of the thresholds of the decision that
        switches that capacitor (C2 at mid-scale, C3 at 272 and 752, and so on)
    * - ``weight_error_c2_lsb`` .. ``weight_error_c7_lsb``
-     - stored minus true weight, the true weights scaled to add up to 511.5 as the stored ones do
+     - stored minus true weight, the true weight being the mean of the two sides' own because
+       calibration stores that mean, all eleven scaled to add up to 511.5 as the stored ones do
    * - ``cal_cycles``
      - clock cycles from reset release to ``cal_done``
 

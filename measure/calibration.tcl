@@ -73,8 +73,10 @@ proc calibration::largest_difference {transistor model} {
     return [list $largest $worst]
 }
 
-# Parameter file of the model's macro, "name value" a line
+# Parameter file of the model's macro, "name value" a line. The weights come as w2..w12 for both
+# sides or as wp2..wp12 and wn2..wn12; either way they are returned as wpK and wnK.
 proc calibration::afe_parameters {text} {
+    variable capacitors
     set parameters {}
     foreach line [split $text "\n"] {
         set line [string trim [regsub {#.*} $line ""]]
@@ -86,10 +88,28 @@ proc calibration::afe_parameters {text} {
         }
         dict set parameters {*}$line
     }
-    foreach name {w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 attenuation offset_uv} {
+    foreach name {attenuation offset_uv} {
         if {![dict exists $parameters $name]} {
             error "calibration: the parameter file has no $name"
         }
+    }
+
+    # weight sets
+    foreach set {w wp wn} {
+        set given($set) 0
+        foreach k $capacitors {
+            incr given($set) [dict exists $parameters $set$k]
+        }
+    }
+    if {$given(w) == 11 && $given(wp) == 0 && $given(wn) == 0} {
+        foreach k $capacitors {
+            dict set parameters wp$k [dict get $parameters w$k]
+            dict set parameters wn$k [dict get $parameters w$k]
+            dict unset parameters w$k
+        }
+    } elseif {$given(w) != 0 || $given(wp) != 11 || $given(wn) != 11} {
+        error "calibration: the parameter file must give all of w2..w12,\
+            or all of wp2..wp12 and wn2..wn12, and no other weight"
     }
     return $parameters
 }
@@ -108,6 +128,8 @@ proc calibration::flipped {m} {
 
 # Expected mean residue of each measured capacitor and the comparator offset, both counted in the
 # controller's LSB-segment steps, because the search converts the residue with that segment.
+# Each side's residue comes from its own weights, and both count in steps of the mean segment,
+# because a shot's search switches LSB capacitors of both sides and the mirrored shot the others.
 # The offset adds to one side's residue and is taken from the other's.
 proc calibration::expected_residues {parameters} {
     variable measured
@@ -115,16 +137,20 @@ proc calibration::expected_residues {parameters} {
     variable lsb_segment_nominal
     set segment 0.0
     foreach k $lsb_segment {
-        set segment [expr {$segment + [dict get $parameters w$k]}]
+        set segment [expr {$segment + ([dict get $parameters wp$k] + [dict get $parameters wn$k]) / 2.0}]
     }
     set gain [expr {$segment / $lsb_segment_nominal}]
     set residues {}
     foreach m $measured {
-        set sum 0.0
-        foreach k [flipped $m] {
-            set sum [expr {$sum + [dict get $parameters w$k]}]
+        set mean 0.0
+        foreach side {wp wn} {
+            set sum 0.0
+            foreach k [flipped $m] {
+                set sum [expr {$sum + [dict get $parameters $side$k]}]
+            }
+            set mean [expr {$mean + ($sum - [dict get $parameters $side$m]) / $gain / 2.0}]
         }
-        dict set residues $m [expr {($sum - [dict get $parameters w$m]) / $gain}]
+        dict set residues $m $mean
     }
     set lsb_uv [expr {2.0e6 / 1024.0}]
     set offset [expr {[dict get $parameters offset_uv] / ([dict get $parameters attenuation] * $lsb_uv) / $gain}]

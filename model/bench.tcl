@@ -5,27 +5,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure model_codes.tcl]
 source [file join $root measure enob.tcl]
 source [file join $root measure dnl.tcl]
+source [file join $root measure calibration.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
     exit 1
-}
-
-# name value pairs of a parameter file, comments dropped
-proc read_pairs {path} {
-    if {[catch {open $path r} channel]} {
-        fail "cannot read $path"
-    }
-    set pairs {}
-    foreach line [split [read $channel] "\n"] {
-        set line [string trim [regsub {#.*} $line ""]]
-        if {$line ne ""} {
-            lassign $line name value
-            dict set pairs $name $value
-        }
-    }
-    close $channel
-    return $pairs
 }
 
 if {![info exists env(SIGNOFF_DIR)]} {
@@ -90,21 +74,22 @@ dict for {capacitor value} $transitions {
     puts [format "dnl_%s_lsb = %.4f" $capacitor $value]
 }
 
-# Stored minus true weights, the true ones scaled to the stored sum of 511.5 LSB, because a common
-# gain moves no code boundary
-set true [read_pairs $parameters]
+# Stored minus true weights. Calibration stores the mean of the two sides, so the true weight is
+# the mean of both sides' own, scaled to the stored sum of 511.5 LSB because a common gain moves no
+# code boundary.
+if {[catch {calibration::afe_parameters [calibration::read_text $parameters]} true]} {
+    fail $true
+}
 set sum 0.0
 foreach k {2 3 4 5 6 7 8 9 10 11 12} {
-    if {![dict exists $true w$k]} {
-        fail "$parameters has no w$k"
-    }
-    set sum [expr {$sum + [dict get $true w$k]}]
+    set sum [expr {$sum + ([dict get $true wp$k] + [dict get $true wn$k]) / 2.0}]
 }
 foreach k {2 3 4 5 6 7} {
     if {![dict exists $stored $k]} {
         fail "the model printed no stored weight of C$k"
     }
-    puts [format "weight_error_c%d_lsb = %.4f" $k [expr {[dict get $stored $k] - [dict get $true w$k] * 511.5 / $sum}]]
+    set mean [expr {([dict get $true wp$k] + [dict get $true wn$k]) / 2.0}]
+    puts [format "weight_error_c%d_lsb = %.4f" $k [expr {[dict get $stored $k] - $mean * 511.5 / $sum}]]
 }
 puts [format "model_seconds = %.1f" $model_seconds]
 

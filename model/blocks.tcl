@@ -203,28 +203,41 @@ print c_unit_ff ctrl_delay_ns
     return $figures
 }
 
+# One side's weights on the input's scale: its LSB segment back on its MSB segment's scale, then
+# the eleven scaled to add up to 512. Returns the eleven and their sum before the scaling.
+proc blocks::side_weights {weights prefix gain_name} {
+    set gain [dict get $weights $gain_name]
+    set raw {}
+    foreach k {2 3 4 5 6 7 8 9 10 11 12} {
+        set value [dict get $weights ${prefix}${k}_lsb]
+        lappend raw [expr {$k >= 8 ? $value * $gain : $value}]
+    }
+    set sum [tcl::mathop::+ {*}$raw]
+    set scaled {}
+    foreach value $raw {
+        lappend scaled [expr {512.0 * $value / $sum}]
+    }
+    return [list $scaled $sum]
+}
+
 # Parameter file of ligaro_afe from the block figures
 proc blocks::parameters {weights offset noise step hold unit temperature} {
     variable lsb_v
     variable boltzmann
 
-    # the LSB segment back on the MSB segment's scale, then the eleven on the input's scale
-    set gain [dict get $weights lsb_segment_gain]
-    set raw {}
-    foreach k {2 3 4 5 6 7 8 9 10 11 12} {
-        set value [dict get $weights w${k}_lsb]
-        lappend raw [expr {$k >= 8 ? $value * $gain : $value}]
-    }
-    set sum [tcl::mathop::+ {*}$raw]
+    # each side on the input's scale on its own
+    lassign [side_weights $weights w lsb_segment_gain] side_p sum_p
+    lassign [side_weights $weights wn lsb_segment_gain_n] side_n sum_n
     set lines {}
-    set k 2
-    foreach value $raw {
-        lappend lines [format "w%d %.5f" $k [expr {512.0 * $value / $sum}]]
-        incr k
+    foreach side {p n} values [list $side_p $side_n] {
+        foreach k {2 3 4 5 6 7 8 9 10 11 12} value $values {
+            lappend lines [format "w%s%d %.5f" $side $k $value]
+        }
     }
 
-    # comparator_noise reads C2's step as 240 LSB
-    set w2 [expr {512.0 * [lindex $raw 0] / $sum}]
+    # comparator_noise steps C2 of both sides and reads the step as 2 x 240 LSB, so the mean of
+    # the two sides' W2 stands for its 240
+    set w2 [expr {([lindex $side_p 0] + [lindex $side_n 0]) / 2.0}]
     set attenuation [expr {[dict get $noise attenuation] * 240.0 / $w2}]
     lappend lines [format "attenuation %.5f" $attenuation]
 
@@ -254,7 +267,9 @@ proc blocks::parameters {weights offset noise step hold unit temperature} {
     lappend lines [format "launch_ns %.4f" $launch]
     lappend lines [format "decision_ns %.4f" $decision]
 
-    # kT/C on each top plate, whose capacitance is the switched units' over the attenuation
+    # kT/C on each top plate, whose capacitance is the switched units' over the attenuation, with
+    # the units the mean of the two sides
+    set sum [expr {($sum_p + $sum_n) / 2.0}]
     set top_f [expr {[dict get $unit c_unit_ff] * 1e-15 * $sum / 10.0 / $attenuation}]
     set kelvin [expr {$temperature + 273.15}]
     lappend lines [format "kt_c_uv %.2f" [expr {sqrt(2.0 * $boltzmann * $kelvin / $top_f) * 1e6}]]
@@ -266,7 +281,11 @@ proc blocks::main {outfile} {
     set temperature [environment SIGNOFF_TEMP]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none"}]
 
-    set weights [simulate dac_weights {w2_lsb w3_lsb w4_lsb w5_lsb w6_lsb w7_lsb w8_lsb w9_lsb w10_lsb w11_lsb w12_lsb lsb_segment_gain}]
+    set wanted {lsb_segment_gain lsb_segment_gain_n}
+    foreach k {2 3 4 5 6 7 8 9 10 11 12} {
+        lappend wanted w${k}_lsb wn${k}_lsb
+    }
+    set weights [simulate dac_weights $wanted]
     set offset [simulate comparator_offset {offset_mv}]
     set noise [simulate comparator_noise {input_noise_uv attenuation} measure/noise_post.tcl]
     # Timing comes from the corner without mismatch: comparator_hold's half-LSB input cannot flip

@@ -3,7 +3,8 @@
 // We keep one state, the top-plate difference top_p - top_n in volts, as a first-order step
 // response: it heads for `target` from `start` (taken at `start_ns`) with the DAC's time constant.
 // The charge held on the floating top plates is `held`, so target = held - attenuation * LSB * D,
-// where D is the sum of the P-side weights at ground less the N-side ones.
+// where D is the weight of side P's capacitors at ground less that of side N's, each side
+// counted with its own weights.
 
 `timescale 1ns/1ps
 
@@ -21,16 +22,24 @@ module ligaro_afe (
     localparam real VREF = 1.0;
     localparam real LSB_V = 2.0 * VREF / 1024.0;
 
-    // Parameters from +afe=FILE
-    real weight [11];
+    // Parameters from +afe=FILE. The weights come as w2..w12 for both sides, or as wp2..wp12 and
+    // wn2..wn12, one set for each side.
+    real weight_p [11], weight_n [11];
     real attenuation, offset_uv, noise_uv, tau_dac_ps, launch_ns, decision_ns, kt_c_uv;
     real dead_ns, tau_track_ps;
     logic noise_on;
     longint unsigned random_state;
 
-    localparam int PARAMETERS = 19;
-    localparam int OPTIONAL_FROM = 17;
+    localparam int WEIGHTS = 11;
+    localparam int COMMON = 0;
+    localparam int SIDE_P = WEIGHTS;
+    localparam int SIDE_N = 2 * WEIGHTS;
+    localparam int FIGURES = 3 * WEIGHTS;
+    localparam int PARAMETERS = FIGURES + 8;
+    localparam int OPTIONAL_FROM = PARAMETERS - 1;
     string names [PARAMETERS] = '{"w2", "w3", "w4", "w5", "w6", "w7", "w8", "w9", "w10", "w11", "w12",
+                                  "wp2", "wp3", "wp4", "wp5", "wp6", "wp7", "wp8", "wp9", "wp10", "wp11", "wp12",
+                                  "wn2", "wn3", "wn4", "wn5", "wn6", "wn7", "wn8", "wn9", "wn10", "wn11", "wn12",
                                   "attenuation", "offset_uv", "noise_uv", "tau_dac_ps", "launch_ns",
                                   "decision_ns", "kt_c_uv", "dead_ns"};
     real values [PARAMETERS];
@@ -57,10 +66,18 @@ module ligaro_afe (
         return words;
     endfunction
 
+    function automatic int weights_given(input int first);
+        int count = 0;
+        for (int i = first; i < first + WEIGHTS; i++)
+            count += int'(given[i]);
+        return count;
+    endfunction
+
     task automatic read_parameters(input string file_name);
         int    file, fields, index;
         string line, name;
         real   value;
+        logic  common, sides;
 
         file = $fopen(file_name, "r");
         if (file == 0)
@@ -94,22 +111,31 @@ module ligaro_afe (
         end
         $fclose(file);
 
-        for (int i = 0; i < OPTIONAL_FROM; i++)
+        for (int i = FIGURES; i < OPTIONAL_FROM; i++)
             if (!given[i])
                 $fatal(1, "ligaro_afe: %s: no value for %s", file_name, names[i]);
         if (!given[PARAMETERS - 1])
             values[PARAMETERS - 1] = 0.0;
 
-        for (int i = 0; i < 11; i++)
-            weight[i] = values[i];
-        attenuation = values[11];
-        offset_uv   = values[12];
-        noise_uv    = values[13];
-        tau_dac_ps  = values[14];
-        launch_ns   = values[15];
-        decision_ns = values[16];
-        kt_c_uv     = values[17];
-        dead_ns     = values[18];
+        // weight sets
+        common = weights_given(COMMON) == WEIGHTS && weights_given(SIDE_P) + weights_given(SIDE_N) == 0;
+        sides = weights_given(COMMON) == 0 && weights_given(SIDE_P) + weights_given(SIDE_N) == 2 * WEIGHTS;
+        if (!common && !sides)
+            $fatal(1, "ligaro_afe: %s: give all of w2..w12, or all of wp2..wp12 and wn2..wn12, %s",
+                   file_name, "and no other weight");
+
+        for (int i = 0; i < WEIGHTS; i++) begin
+            weight_p[i] = common ? values[COMMON + i] : values[SIDE_P + i];
+            weight_n[i] = common ? values[COMMON + i] : values[SIDE_N + i];
+        end
+        attenuation = values[FIGURES];
+        offset_uv   = values[FIGURES + 1];
+        noise_uv    = values[FIGURES + 2];
+        tau_dac_ps  = values[FIGURES + 3];
+        launch_ns   = values[FIGURES + 4];
+        decision_ns = values[FIGURES + 5];
+        kt_c_uv     = values[FIGURES + 6];
+        dead_ns     = values[FIGURES + 7];
         if (attenuation <= 0.0 || tau_dac_ps <= 0.0 || launch_ns < 0.0 || decision_ns <= 0.0 ||
             noise_uv < 0.0 || kt_c_uv < 0.0 || tau_track_ps < 0.0)
             $fatal(1, "ligaro_afe: %s: a time, attenuation or noise figure out of range", file_name);
@@ -201,8 +227,8 @@ module ligaro_afe (
 
     function automatic real dac_difference(input logic [10:0] bits_p, input logic [10:0] bits_n);
         real sum = 0.0;
-        for (int i = 0; i < 11; i++)
-            sum += (real'(bits_p[i]) - real'(bits_n[i])) * weight[i];
+        for (int i = 0; i < WEIGHTS; i++)
+            sum += real'(bits_p[i]) * weight_p[i] - real'(bits_n[i]) * weight_n[i];
         return attenuation * LSB_V * sum;
     endfunction
 

@@ -1,4 +1,5 @@
-// Known answers of the analog macro model, run in Icarus with tests/cases/afe_known.txt
+// Known answers of the analog macro model, run in Icarus with tests/cases/afe_known.txt and then
+// tests/cases/afe_sides.txt (+sides=FILE)
 
 `timescale 1ns/1ps
 
@@ -12,6 +13,7 @@ module afe_tb;
     logic signed [31:0] vin_uv = 0;
     logic comp;
     int failures = 0;
+    string sides_file;
 
     ligaro_afe afe (.*);
 
@@ -88,6 +90,26 @@ module afe_tb;
         @(negedge clk);
         expect_difference("residue less C11 and C12", ATTENUATION * 0.25 * LSB_UV);
         expect_comp("residue below the offset", 1'b0);
+
+        // Unequal sides: each bit moves d by its own side's weight
+        if (!$value$plusargs("sides=%s", sides_file))
+            $fatal(1, "afe_tb: no file of unequal sides, give +sides=FILE");
+        afe.read_parameters(sides_file);
+        cal_reset = 1'b1;
+        dac_p = '0;
+        dac_n = '0;
+        repeat (2) @(negedge clk);
+        cal_reset = 1'b0;
+        @(negedge clk);
+        expect_difference("released with unequal sides", 0.0);
+        dac_p[0] = 1'b1;
+        dac_n[0] = 1'b1;
+        @(negedge clk);
+        expect_difference("C2 of both sides, side N 10 LSB lighter", -ATTENUATION * 10.0 * LSB_UV);
+        dac_p = 11'b11111000000;
+        dac_n = 11'b00000100000;
+        @(negedge clk);
+        expect_difference("C8 to C12 of side P against C7 of side N", -ATTENUATION * 1.0 * LSB_UV);
 
         $display("afe_tb: %0d failures", failures);
         if (failures != 0)

@@ -75,11 +75,12 @@ module ctrl_tb;
         afe.random_state = 64'h9E3779B97F4A7C15 ^ (64'(seed) * 64'hBF58476D1CE4E5B9);
     endtask
 
+    // Calibration averages the two sides, so the stored weights follow their mean
     function automatic real true_weight(input int index);
         real total = 0.0;
         for (int i = 0; i < 11; i++)
-            total += afe.weight[i];
-        return afe.weight[index] * 511.5 / total;
+            total += afe.weight_p[i] + afe.weight_n[i];
+        return (afe.weight_p[index] + afe.weight_n[index]) * 511.5 / total;
     endfunction
 
     function automatic real stored_weight(input int index);
@@ -550,7 +551,8 @@ module ctrl_tb;
         check(!cal_done, "cal_done low with cal_skip");
         check(cal_resets == 0, "no top-plate reset with cal_skip");
         for (int i = 0; i < 11; i++)
-            check(stored_weight(i) == afe.weight[i], $sformatf("nominal W%0d with cal_skip", i + 2));
+            check(stored_weight(i) == (afe.weight_p[i] + afe.weight_n[i]) / 2.0,
+                  $sformatf("nominal W%0d with cal_skip", i + 2));
 
         // Reset in the middle of a decision
         @(posedge comp_en);
