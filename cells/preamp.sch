@@ -26,7 +26,7 @@ T {diode, long and narrow so its VGS keeps the bleed saturated when hot and bare
 C {devices/nmos_lv.sym} 900 500 0 0 {name=MD2 model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u}
 T {matches MD1} 960 460 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 0 650 0 0 {name=MB1 model=sg13_lv_nmos spiceprefix=X w=8.8u l=2u ng=11 ad=1.792p as=1.792p pd=14.08u ps=14.08u}
-T {bleed, eleven bias units, takes about 84 % of the branch for a gain of 3.3 at tt, which shrinks the latch's part of the offset. Units of 0.8/2 um for matching} 60 610 0 0 0.2 0.2 {}
+T {bleed, eleven bias units, takes about 86 % of the branch for a gain of 5.9 at tt, which shrinks the latch's part of the offset and noise. Units of 0.8/2 um for matching} 60 610 0 0 0.2 0.2 {}
 C {devices/nmos_lv.sym} 900 650 0 0 {name=MB2 model=sg13_lv_nmos spiceprefix=X w=8.8u l=2u ng=11 ad=1.792p as=1.792p pd=14.08u ps=14.08u}
 T {matches MB1, unit fingers keep the ratio to the tail over corners} 960 610 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l9 sig_type=std_logic lab=tail}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 920 680 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 650 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {Output capacitors} -80 780 0 0 0.35 0.35 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CL1 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
-T {about 19 fF, with the diodes sets the pole at 0.70 ns at ss_hot and so the noise bandwidth. The equaliser clears what the slower output would remember} 40 860 0 0 0.2 0.2 {}
+T {about 10 fF. With the diodes it sets the pole at 1.6 ns at ss_hot and so the noise bandwidth. The equaliser clears what the slow output would remember} 40 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CL2 model=cap_cmim w=2.5u l=2.5u m=1 spiceprefix=X}
 T {matches CL1} 940 860 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l37 sig_type=std_logic lab=outn}
