@@ -227,7 +227,7 @@ test: netlists cosim probe layout model check-afe flow activity check-ctrl
 # crossings/crossings.toml, convert's hold droop fast and hot at the low supply, and the whole circuit
 # starting up at ss_cold. Results are recorded in doc/crossings.rst.
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passives_bcs,ff_passives_wcs
-CROSSING_BENCHES := comparator_hold comparator_recovery startup bootstrap_stress bpdrv dac_step
+CROSSING_BENCHES := comparator_hold comparator_recovery comparator_noise startup bootstrap_stress bpdrv dac_step
 JOBS ?= 2
 
 crossings: netlists cosim flow

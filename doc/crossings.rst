@@ -6,7 +6,8 @@ ss_cold, ff_cold). The crossings below take the other combinations that the spec
 allow, and are run outside CI with ``make crossings``, which runs each block's shortest bench on
 the corners of ``crossings/crossings.toml``. That configuration includes ``signoff/ligaro.toml``,
 so every row of our own and of the specification is judged there too. All figures are from the
-schematic of every leaf cell with the extracted DAC core, on the commit that added this record.
+schematic of every leaf cell with the extracted DAC core, and each section says on which circuit
+its run was made.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -47,9 +48,10 @@ Slow and cold at the low supply is the sign-off corner ss_cold.
 Block benches
 -------------
 
-Command: ``signoff sim crossings/crossings.toml comparator_hold comparator_recovery startup
-bootstrap_stress bpdrv dac_step --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passives_bcs,ff_passives_wcs
--j 3 --out build/crossings/blocks`` (the first line of ``make crossings``).
+Command: ``signoff sim crossings/crossings.toml comparator_hold comparator_recovery comparator_noise
+startup bootstrap_stress bpdrv dac_step --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passives_bcs,ff_passives_wcs
+-j 3 --out build/crossings/blocks`` (the first line of ``make crossings``). The figures come from
+its run on the commit that brought in the rppd bias and the present preamplifier.
 
 .. list-table::
    :header-rows: 1
@@ -69,19 +71,19 @@ bootstrap_stress bpdrv dac_step --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passi
      - 0
      - 0
    * - decision time (comparator_hold)
-     -
+     - 
      - 0.80 ns
-     - 0.76 ns
-     - 0.54 ns
+     - 0.74 ns
+     - 0.52 ns
      - 1.33 ns
      - 0.50 ns
    * - comparator power with its clock buffer (comparator_hold)
-     -
-     - 84 uW
-     - 191 uW
-     - 268 uW
-     - 176 uW
-     - 96 uW
+     - 
+     - 97 uW
+     - 125 uW
+     - 180 uW
+     - 114 uW
+     - 110 uW
    * - wrong late decisions (comparator_recovery)
      - 0
      - 0
@@ -89,41 +91,62 @@ bootstrap_stress bpdrv dac_step --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passi
      - 0
      - 0
      - 0
+   * - comparator input noise, from .noise (comparator_noise)
+     - at most 586 uV rms
+     - 180
+     - 237
+     - 238
+     - 217
+     - 182
+   * - comparator noise at the converter's input (comparator_noise)
+     - at most 0.25 LSB rms
+     - 0.115
+     - 0.191
+     - 0.194
+     - 0.158
+     - 0.122
+   * - preamplifier DC gain (comparator_noise)
+     - 
+     - 6.07
+     - 4.88
+     - 5.09
+     - 5.64
+     - 5.87
    * - bias start-up (startup)
      - at most 2000 ns
-     - 869
-     - 191
-     - 130
-     - 403
-     - 598
+     - 784
+     - 349
+     - 267
+     - 550
+     - 571
    * - preamplifier tail current (startup)
      - 15 to 58 uA
-     - 19.3
-     - 120.0 (missed)
-     - 133.1 (missed)
-     - 105.6 (missed)
-     - 21.1
+     - 28.5
+     - 67.3 (missed)
+     - 73.6 (missed)
+     - 62.2 (missed)
+     - 30.5
    * - largest held gate-source or gate-drain voltage (bootstrap_stress)
      - at most 1.32 V
-     - no result
+     - 1.332 (missed)
      - 1.093
      - 1.336 (missed)
      - 1.096
      - 1.335 (missed)
    * - lowest boosted gate drive (bootstrap_stress)
      - at least 0.75 V
-     - no result
-     - 0.833
-     - 1.034
-     - 0.848
-     - 1.073
+     - 1.084
+     - 0.832
+     - 1.032
+     - 0.847
+     - 1.071
    * - DAC time constant, worst of C2 and C8 (dac_step)
      - at most 250 ps
-     - 65
-     - 170
-     - 86
-     - 240
-     - 58
+     - 64
+     - 126
+     - 66
+     - 167
+     - 57
    * - smallest break-before-make gap (bpdrv)
      - at least 30 ps
      - 81
@@ -141,17 +164,19 @@ bootstrap_stress bpdrv dac_step --corner ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_passi
 
 What the crossings showed:
 
-- The preamplifier's tail current follows the constant-gm bias resistor, an rhigh whose fast
-  corner and heat both lower its value. With fast resistors at 125 C the tail runs at 106 to 133 uA
-  against 16.5 to 54 uA on the sign-off corners, so the comparator draws up to 268 uW. It still
-  decides, holds and recovers without error there, but the row ``bias_tail_current`` misses and
-  the power budget of the comparator is exceeded. It is listed in ``signoff/pending``
-  (``crossing_bias_current``).
-- The bootstrap's held gate voltage misses 1.32 V at both crossings with the 1.32 V supply, by the
-  same mechanism as at ff_cold (``ligaro:spec:bootstrap_stress`` in ``signoff/pending``).
-- bootstrap_stress has no result at ss_cold_hv: its operating point failed ('timestep too
-  small'). It is listed in ``signoff/pending`` (``crossing_bootstrap_op``).
-- The slowest DAC step (240 ps) and driver (446 ps) are slow transistors with fast passives, hot,
+- The comparator's noise at the converter's input stays within 0.194 LSB. It is highest fast and
+  hot, where the fast capacitors and the larger gate capacitance of the pair lower the attenuation
+  to 0.63 and the latch integrates for only 85 ps. The model's ENOB at 125 C with fast and typical
+  transistors at both supply ends is held in CI by the row ``enob_hot``.
+- The preamplifier's tail current follows the constant-gm bias, which rises with heat and with
+  the fast resistor corner. With fast resistors at 125 C it runs at 62 to 74 uA against 24 to
+  48 uA on the sign-off corners, above the 58 uA of ``bias_tail_current``, and the comparator
+  draws up to 180 uW. It decides, holds and recovers without error there, and its noise is
+  within its row. It is listed in ``signoff/pending`` (``crossing_bias_current``).
+- The bootstrap's held gate voltage misses 1.32 V at the three crossings with the 1.32 V supply,
+  by the same mechanism as at ff_cold (``ligaro:spec:bootstrap_stress`` and
+  ``crossing_bootstrap_stress`` in ``signoff/pending``).
+- The slowest DAC step (167 ps) and driver (446 ps) are slow transistors with fast passives, hot,
   both within their rows.
 
 Whole converter, fast and hot at the low supply

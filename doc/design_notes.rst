@@ -635,6 +635,36 @@ Hold bench applied the wrong input
    common mode to 0.18 V. The bench now starts the bottom plates at zero, uses a 100 Mohm path,
    and prints the input it applied.
 
+Noise at 125 C with fast and typical transistors (found by the model rows at 125 C)
+   The sign-off corners reach 125 C only with slow transistors at 1.08 V. With fast and typical
+   transistors at 125 C the model gave 9.05 to 9.24 bits (row ``enob_hot``, the circuit of
+   commit bfcc88d), and comparator_noise gave 0.407 LSB at the converter's input at ff, 1.32 V,
+   125 C against 0.183 at tt. The bias resistor was an rhigh, whose fast corner and heat both
+   lower it, so the tail rose from 41 uA at tt to 134 uA there. The larger cause was the bleed.
+   At 125 C the diode's VGS falls to 0.21 V while the bleed's saturation voltage rises to 0.33 V,
+   so the bleed went into triode, its drain conductance loaded the outputs and the diodes took
+   27 % of the branch. The preamplifier's gain fell from 3.34 to 1.50, and the latch's noise
+   reached the input nearly undivided (op points of bias and preamplifier, and comparator_noise,
+   schematic with the extracted core).
+
+   Attempt 1 lowered the tail alone, with the rhigh 27, 36 and 48 um long. At ff, 1.32 V, 125 C
+   the tail fell to 82, 55 and 38 uA, but the gain stayed at 1.66 to 1.80 and the noise at the
+   input at 0.369 to 0.377 LSB, and ss_hot went to 0.249 to 0.307 LSB. Attempt 2 tied the pair's
+   bulks to vdd, whose body effect lifts the tail node by about 0.1 V, and used 4/0.5 um diodes,
+   whose higher VGS keeps the bleed saturated. That gave 0.277 LSB with the rhigh bias and 0.263
+   with an rppd of 100 um, the gain still 2.9 at ff, 125 C. Attempt 3 is the design: diodes of
+   4/2 um, whose VGS moves little with temperature, output capacitors of 10 fF for the slower
+   diodes, and an rppd of 1/220 um, whose spread is the kit's smallest. The tail is now 24 to 48
+   uA over the sign-off corners and 56 to 74 uA at 125 C with fast or typical transistors (startup),
+   the DC gain 4.9 to 6.1 everywhere, and the noise at the input 0.117 to 0.166 LSB on the
+   sign-off corners and 0.170 to 0.194 LSB at 125 C (comparator_noise). The decision at half an
+   LSB takes 1.63 ns at ss_cold against 1.51 ns before (comparator_hold), because the higher
+   output common mode gives the latch's PMOS pair less drive. The offset over the 8 seeds at tt
+   is now -2.45 to 2.42 mV, against -3.9 to 3.9 (comparator_offset). The model gives 9.38 to
+   9.45 bits at 125 C (``enob_hot``) and 9.44 to 9.56 over the sign-off corners. Note that the
+   rppd bias was tried once before and dropped (entry below): the earlier preamplifier needed
+   the current to rise with heat, which the present one does not.
+
 'Timestep too small' on clock edges
    Bare sources on supply pins stopped the comparator benches at ff_cold and tt. The comparator
    benches feed their supplies through 0.5 ohm with 20 pF of decoupling, as a chip's supply net
@@ -756,6 +786,18 @@ Full-scale ends one code short after scaling to 511.5
    to code 1 and +99.9 % to 1022 in the model with ideal weights and no noise (codes 0 and 1023
    need -99.95 % and +99.95 %). The model bench prints both codes (``code_minus_999``,
    ``code_plus_999``) for the calibration to be judged against.
+
+DNL over mismatch with each side's own weights (open)
+   The model used to take the weights of side P for both sides. It now switches each side with
+   its own weights, while the calibration stores the mean of a capacitor's P and N shots, because
+   the comparator offset enters them with opposite signs. A capacitor switched on one side is
+   then off by half its P-to-N difference, which reaches 0.49 LSB (C2 and C3) over the 8 seeds
+   at tt. The ramp's DNL then read 0.44 to 0.60 LSB over the seeds on the circuit of commit
+   bfcc88d (0.602 at seed 1) and 0.44 to 0.62 LSB with the comparator of the entry on noise at
+   125 C (0.623 at seed 4), so row ``dnl`` misses at one seed in each. At seed 4 a calibration
+   without noise gives 0.70 LSB, and with noise the figure moves by 0.2 LSB with the draw, so no
+   change of the comparator holds it. Per-side weights would need the comparator offset measured
+   on its own. At ss_hot the 8 seeds give 0.44 to 0.57 LSB (``dnl_hot_mismatch``, met).
 
 DNL above 0.6 LSB at two mismatch seeds after calibration
    After the calibration was built, the model's ramp gave 0.59 LSB at tt without mismatch and

@@ -205,7 +205,6 @@ unless the row says otherwise, and the runs are named in the README's results.
        common mode, and prints the noise at the converter's input through the attenuation measured
        with ``cdac`` on the comparator.
      - ``comparator_noise`` and ``comparator_noise_input`` (at most 0.25 LSB) at every corner.
-       The input row misses at ss_hot and stands in ``signoff/pending`` with its attempts.
    * - 12
      - With the real comparator on the top plates a C2 step gives 0.75 to 0.83 of its weight, so
        the comparator noise costs more at the input than planned.
@@ -274,3 +273,9 @@ unless the row says otherwise, and the runs are named in the README's results.
      - convert, convert_fast and power share ``benches/converter.inc``, and the bootstrap fault
        fails the gate-drive row of ``bootstrap_stress``.
      - The fault entry in ``signoff/ligaro.toml``, and the CI run time given in the README.
+   * - 21
+     - At 125 C with fast or typical transistors the bleeds left saturation, the preamplifier gain
+       fell to 1.5 and ENOB to 9.05 bits.
+     - serious
+     - rppd bias resistor, pair bulks on vdd, 4/2 um diodes.
+     - Rows ``enob_hot`` and, at ss_hot over 8 seeds, ``dnl_hot_mismatch``.

@@ -174,7 +174,7 @@ A frame is 16 cycles of 6.25 ns. The converter tracks from the rising edge of cy
 falling edge of cycle 3. During track the top plates are held at ground, the bridge nodes at vmid,
 and the bottom plates follow the inputs through the bootstrapped fingers. When `sample` falls the
 top-plate switch opens first, then the fingers, then every bottom plate goes to VREF, so the top
-plates sit at (VREF - Vin) times the array's attenuation (0.72 to 0.79 over the corners with the comparator on the top plates, from comparator_noise). The twelve decisions fall in
+plates sit at (VREF - Vin) times the array's attenuation (0.72 to 0.80 over the corners with the comparator on the top plates, from comparator_noise). The twelve decisions fall in
 cycles 4 to 15. After decision k the capacitor C(k+1) on the side whose top plate is higher goes
 from VREF to ground. The weights of C2 to C12 are 240, 120, 70, 40, 20, 10, 5, 3, 2, 1 and 1/2 LSB,
 so the decisions carry up to 32 LSB of redundancy in the first steps, and the code is
