@@ -182,14 +182,15 @@ What the crossings showed:
 Whole converter, fast and hot at the low supply
 -----------------------------------------------
 
-Command: ``signoff sim crossings/crossings.toml convert --corner ff_hot_lv --out build/crossings/convert``.
-Leakage of the top-plate and bridge resets is largest here. The codes for -90, -30, +30 and +90 %
-are 52, 358, 665 and 971 (line error 0.297 LSB), the full-scale ends give 0 and 1023, and the
-bridge nodes keep 0.114 V of margin, all as at tt. The top-plate drift in the last low phase,
-scaled to the hold, is 1.32 LSB against 0.82 at tt. That reading includes the comparator's input
-charge moving as the equaliser releases, so it bounds the leakage droop from above, and the codes
-show no droop at all. The controller's delay takes the slow Liberty figure at 1.08 V, so the DAC
-launch reads 1.542 ns, above the 1.5 ns of ``dac_launch`` (listed in ``signoff/pending``).
+Command: ``signoff sim crossings/crossings.toml convert --corner ff_hot_lv --out build/crossings/convert``,
+run on the circuit of the rppd bias and the present preamplifier. Leakage of the top-plate and
+bridge resets is largest here. The codes for -90, -30, +30 and +90 % are 52, 359, 664 and 971
+(line error 0.604 LSB), the full-scale ends give 0 and 1023, the bridge nodes keep 0.123 V of
+margin and the model agrees within 1 LSB, all as at tt. The top-plate drift in the last low phase,
+scaled to the hold, is 1.31 LSB against 1.69 at tt in the same circuit. That reading includes the
+comparator's input charge moving as the equaliser releases, so it bounds the leakage droop from
+above, and the codes show no droop. The DAC launch reads 1.275 ns, within the 1.5 ns of
+``dac_launch``.
 
 Whole circuit starting up at ss_cold
 ------------------------------------
@@ -205,7 +206,14 @@ The first sampling instant came 2139 ns after the release, but the comparator bi
 and the three after it were 663, the right code. The wait of 336 cycles is therefore not enough at
 ss_cold when the supply ramps slowly, which is the case of the plan's review finding 6. A longer
 wait, or a wait released by the bias itself, is needed before the calibration is built. It is
-listed in ``signoff/pending`` (``startup_crossing``). The run took about 40 minutes.
+listed in ``signoff/pending`` (``startup_crossing``). The run took about 40 minutes. These
+figures are from the circuit before the calibration was built, with the rhigh bias and the
+earlier preamplifier.
+
+The deck was run again on the circuit of the rppd bias and the present preamplifier. The
+controller now waits 448 cycles, while the deck still stops 336 cycles and five frames after the
+release, so the run ended before the first sampling instant. Its measures found no sample and
+printed no bias figure, and the case stays open under ``startup_crossing``.
 
 Calibration on the whole circuit at tt
 --------------------------------------
@@ -301,4 +309,5 @@ The bias-settling measure of the deck gives no valid figure in the second or thi
 for vbp within 5 mV of its final value, and vbp ripples by 8.7 mV while the comparator runs, so
 the measure found its last excursion, at 12.5 us, rather than the start-up. The bias wait ended,
 with the first fall of sample, 2,810 ns after the release (450 cycles) in both. Calibration is recorded at tt
-only; the other corners have not been run.
+only; the other corners have not been run, and it has not been run on the circuit of the rppd
+bias and the present preamplifier.
