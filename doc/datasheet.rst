@@ -91,7 +91,7 @@ used during calibration, so the driver may be live. With cal_skip high the contr
 measurement, keeps cal_done low and converts with the nominal weights; its first sampling instant
 falls 6 clock edges after the release (logic bench).
 
-The bias must be up within the wait. The bias start-up row gives at most 1,173 ns after a 1 us
+The bias must be up within the wait. The bias start-up row gives at most 1,046 ns after a 1 us
 supply ramp over the corners, and a whole-circuit start-up at ss_cold with rst_n released at 90 %
 of VDD needed 2.55 us (recorded in the crossings, outside CI).
 
@@ -102,14 +102,22 @@ Every row of the specification and of the project's own, from the CI run named i
 caption: transistor simulations of the schematic leaf cells with the DAC core drawn and
 extracted, the real-number model with its parameters from the same block decks, and the
 controller's RTL and routed netlist. A row marked missed is open in the project's pending list
-with its reason; a stretch row gates nothing.
+with its reason; a stretch row gates nothing. The columns after the four corners hold the model at
+125 C and the supply named, with the transistors and passives of the corner named (ff_cold's are
+fast, tt's typical).
+
+Four rows of the specification are missed in that run: the power at tt, the held gate voltage
+of the sampler at ff_cold, the calibration shots on transistors at ss_cold, and the DNL over the
+mismatch seeds at tt, which exceeds 0.6 LSB at one of the 8 seeds (0.623 LSB at seed 4, where
+the calibration's noise leaves one stored weight 0.055 LSB light). Over the seeds at ss_hot the
+DNL is within the limit.
 
 .. include:: datasheet_table.rst
 
 Power and area
 --------------
 
-At tt and 10 MS/s the power bench gives 1411.8 uW (CI run of commit 1108283), against the
+At tt and 10 MS/s the power bench gives 1412.4 uW (CI run of commit c6eabd4), against the
 specification's 800 uW, which it misses:
 
 .. list-table::
@@ -119,7 +127,7 @@ specification's 800 uW, which it misses:
      - power
      - source
    * - analog macro, VDD
-     - 134.1 uW
+     - 134.6 uW
      - schematic leaf cells with the extracted DAC core, averaged over three frames
    * - analog macro, VREF
      - 22.2 uW

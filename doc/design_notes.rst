@@ -612,8 +612,9 @@ Preamplifier too slow at ss_hot
    on purpose (0.68 ns at ss_hot, 45 fF on each output) for a lower noise bandwidth.
 
 Noise too high at ss_hot with an rppd bias resistor
-   The constant-gm current barely rose with temperature. The bias resistor is now rhigh, whose
-   negative temperature coefficient raises the current when hot.
+   The constant-gm current barely rose with temperature. The bias resistor was then made an
+   rhigh, whose negative temperature coefficient raises the current when hot. It is an rppd again
+   since the preamplifier's diodes were changed (entry on noise at 125 C below).
 
 Noise integral dominated by induced gate noise
    Integrating the .noise output to 200 GHz let the induced gate noise of the PSP model, which
@@ -662,7 +663,7 @@ Noise at 125 C with fast and typical transistors (found by the model rows at 125
    output common mode gives the latch's PMOS pair less drive. The offset over the 8 seeds at tt
    is now -2.45 to 2.42 mV, against -3.9 to 3.9 (comparator_offset). The model gives 9.38 to
    9.45 bits at 125 C (``enob_hot``) and 9.44 to 9.56 over the sign-off corners. Note that the
-   rppd bias was tried once before and dropped (entry below): the earlier preamplifier needed
+   rppd bias was tried once before and dropped (entry above): the earlier preamplifier needed
    the current to rise with heat, which the present one does not.
 
 'Timestep too small' on clock edges
@@ -787,17 +788,69 @@ Full-scale ends one code short after scaling to 511.5
    need -99.95 % and +99.95 %). The model bench prints both codes (``code_minus_999``,
    ``code_plus_999``) for the calibration to be judged against.
 
-DNL over mismatch with each side's own weights (open)
-   The model used to take the weights of side P for both sides. It now switches each side with
-   its own weights, while the calibration stores the mean of a capacitor's P and N shots, because
-   the comparator offset enters them with opposite signs. A capacitor switched on one side is
-   then off by half its P-to-N difference, which reaches 0.49 LSB (C2 and C3) over the 8 seeds
-   at tt. The ramp's DNL then read 0.44 to 0.60 LSB over the seeds on the circuit of commit
-   bfcc88d (0.602 at seed 1) and 0.44 to 0.62 LSB with the comparator of the entry on noise at
-   125 C (0.623 at seed 4), so row ``dnl`` misses at one seed in each. At seed 4 a calibration
-   without noise gives 0.70 LSB, and with noise the figure moves by 0.2 LSB with the draw, so no
-   change of the comparator holds it. Per-side weights would need the comparator offset measured
-   on its own. At ss_hot the 8 seeds give 0.44 to 0.57 LSB (``dnl_hot_mismatch``, met).
+DNL over mismatch at tt after calibration (found when the model took each side's weights, open)
+   On the circuit of commit c6eabd4 row ``dnl`` reads 0.442 to 0.623 LSB over the 8 mismatch
+   seeds at tt, 0.6234 at seed 4, all of it at the thresholds of C4 (``dnl_c4_lsb``; model, CI
+   run of commit c6eabd4). It had missed at seed 1 on the circuit of
+   commit bfcc88d (0.602) once the model switched each side with its own weights.
+
+   The cause first given, that the calibration stores the mean of a capacitor's P and N shots,
+   does not hold. A conversion switches every capacitor on one side only, P for a decision of 1
+   and N for 0, so the estimate takes -Wp or +Wn of it; with the mean stored, both are off by the
+   same (Wp - Wn) / 2, and every code moves by the same sum whatever the decisions. A replay of
+   the search in Python (written for this study, not kept in the project) on seed 4's parameter
+   file gives 0.440 LSB with the mean of the true weights and with each side's own.
+
+   The cause is the conversion's inner step. C12, the last switched step, is 0.48 LSB on the
+   input's scale (the LSB segment is 4.5 % light), so even with exact weights each code edge lies
+   up to 0.24 LSB from its place, and the replay gives 0.40 to 0.51 LSB over the 8 seeds. A code
+   edge whose two neighbouring intervals sit nearly across a code boundary then moves half a step
+   for an error of a few hundredths of an LSB in a stored weight. At seed 4 the stored W5 is
+   40.1875 against a true 40.242. With every other weight at its true value the replay gives
+   0.440 for W5 at 40.21875 and 0.624 at 40.1875; with the others as stored (W3 1/32 LSB heavy)
+   W5 must reach 40.25 to come down to 0.536. W5 is the mean of 16 shots with 0.13 LSB of comparator
+   noise a decision and 0.08 LSB of kT/C noise a shot, and the model's own calibration at seed 4
+   stored it at 40.1875 for one of its noise seeds 1 to 12 (the bench's is 4). Replaying the
+   shots with the seeds' own noise, offset and weights over 50 noise draws each, 28 % of the
+   calibrations at seed 4 and 5.5 % over the 8 seeds read above 0.6 LSB.
+
+   Attempts, each judged by that replay (50 noise draws at each of the 8 seeds at tt, 400
+   calibrations; today 5.5 % above 0.6 LSB, and 1.5 % at ss_hot), and the two built in the
+   controller also by the model bench at tt and ss_hot over the 8 seeds (``signoff sim
+   signoff/ligaro.toml model --corner tt,ss_hot --samples 8``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - replay, calibrations above 0.6 LSB at tt
+        - built
+      * - 1. each side's weights, the comparator offset from a shot of its own
+        - the same codes shifted by one constant; 0.440 at seed 4 either way
+        - no
+      * - 2. 16 shots a side on C6 and 8 on C2, the same calibration length
+        - 5.0 %
+        - model 0.444 to 0.623 at tt (seed 4 unchanged, its W5 the same) and 0.442 to 0.551 at
+          ss_hot; ENOB 9.41 to 9.56
+      * - 3. the last decision weighing half of C12's stored weight instead of 1/4 LSB
+        - 3.8 % (1.0 % at ss_hot)
+        - with attempt 2, model 0.444 to 0.623 at tt and 0.442 to 0.551 at ss_hot, seed 4
+          failing with its W5 whatever the last weight; ``make flow`` missed setup at slow by
+          0.67 ns (target to below_held, through 45 buffers that the repair put on target), and
+          without attempt 2 the repair
+          after clock-tree synthesis left the code register 0.97 ns short, where the run was
+          stopped
+      * - 4. the LSB segment's termination at 13, 17 or 19 units instead of 15 (segment gain
+          1.00, 0.91 or 0.87)
+        - 3.5, 5.2 and 2.8 %
+        - no
+
+   None moved seed 4, whose W5 draw fails whatever the rest, and the best lowered the share
+   from 5.5 to 2.8 % (22 and 11 of 400 calibrations, about twice the replay's own scatter), so
+   none was kept and the controller is as it was. A finer inner step, a thirteenth decision or a smaller C12, would lower the floor
+   of 0.48 LSB, but the specification fixes twelve steps; four times the shots would halve the
+   weights' noise but do not fit in 2,000 cycles. The row stays in ``signoff/pending`` with its
+   figure. At ss_hot the 8 seeds give 0.442 to 0.569 LSB (``dnl_hot_mismatch``, met).
 
 DNL above 0.6 LSB at two mismatch seeds after calibration
    After the calibration was built, the model's ramp gave 0.59 LSB at tt without mismatch and
@@ -812,4 +865,5 @@ DNL above 0.6 LSB at two mismatch seeds after calibration
    up to 1/32 LSB (C10 1.9375 for 1.911), which alone lifted the replay to 0.51 LSB. The
    weights, the residues and the estimate are now held in 1/32 LSB. A model built from that RTL,
    run on the bench's parameter files of tt and of mismatch seeds 1 to 8, gave 0.44 LSB at tt
-   and 0.44 to 0.52 LSB over the seeds. First attempt on the row.
+   and at most 0.52 LSB at any seed, with the model then taking side P's weights for both sides.
+   First attempt on the row.

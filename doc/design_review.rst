@@ -58,7 +58,7 @@ Findings of the first review
        must store the weights exactly. ``make cal-study`` gives 0.032 to 0.041 LSB rms for the
        MSB weights and 0.010 to 0.018 for the scaled LSB segment over 100 draws, with the
        weights held in 1/32 LSB. The model's ENOB and DNL rows judge the result after
-       calibration (both met in the CI run of commit 1108283).
+       calibration (in the CI run of commit c6eabd4 ENOB is met and DNL misses at one seed at tt).
        The ``model`` bench prints stored minus true weights of C2 to C7 (``weight_error_c2_lsb``
        and so on) at every corner and seed, and ``tests/cases/afe_c7_near_threshold.txt`` is a
        noise-free model case with C7 off its nominal weight.
@@ -68,8 +68,9 @@ Findings of the first review
      - Redundancy vector resolving half an LSB (240 ... 1, 1/2), rounded only at the output.
      - The controller computes the code from weights with five fractional bits. The model ramp
        runs with the noise off and prints the largest DNL at the thresholds of each MSB
-       capacitor (``dnl_c2_lsb`` to ``dnl_c7_lsb``). After calibration it reads 0.44 to 0.52 LSB
-       over 8 mismatch seeds at tt (model, CI run of commit 1108283; row ``dnl``).
+       capacitor (``dnl_c2_lsb`` to ``dnl_c7_lsb``). After calibration it reads 0.44 to 0.62 LSB
+       over 8 mismatch seeds at tt (model, CI run of commit c6eabd4; row ``dnl``), missing 0.6 LSB at
+       seed 4 (``signoff/pending``).
    * - 6
      - Calibration starting 800 ns after reset, before the bias has started, stores W7 as 19
        instead of 12.
@@ -88,8 +89,8 @@ Findings of the first review
        at ss_hot.
      - ``convert`` prints the settled fraction of the top plates at each evaluation edge for
        every capacitor and the DAC launch at every corner (row ``dac_launch``, findings of the
-       review of the first cut, 14). With the routed controller's delays the launch is 1.405 ns
-       at ss_hot and 1.408 ns at ss_cold (CI run of commit 6a1872b), so the fallback is not
+       review of the first cut, 14). With the routed controller's delays the launch is 1.408 ns
+       at ss_hot and at ss_cold (CI run of commit c6eabd4), so the fallback is not
        needed.
    * - 8
      - A NAND SR latch behind a PMOS-input StrongARM loses the decision 0.3 ns after clk falls.
@@ -148,8 +149,8 @@ Cases of the second review
        the co-simulated outputs.
      - The ``flow`` bench prints each output group's clock-to-output delay at the slow, typical
        and fast corners (DAC lines 0.966 ns at slow, within 1.0 ns), and ``make flow`` writes the
-       co-simulation's delay of each supply from them. convert launches the DAC 1.405 ns after
-       the falling edge at ss_hot and 1.408 ns at ss_cold (CI run of commit 6a1872b).
+       co-simulation's delay of each supply from them. convert launches the DAC 1.408 ns after
+       the falling edge at ss_hot and at ss_cold (CI run of commit c6eabd4).
    * - 4
      - Calibration measures the MSB weights against a light LSB segment, so they grow and codes
        saturate at about 0.964 V.
@@ -279,3 +280,8 @@ unless the row says otherwise, and the runs are named in the README's results.
      - serious
      - rppd bias resistor, pair bulks on vdd, 4/2 um diodes.
      - Rows ``enob_hot`` and, at ss_hot over 8 seeds, ``dnl_hot_mismatch``.
+   * - 22
+     - At tt seed 4 calibration noise leaves W5 0.055 LSB light and DNL reaches 0.62 LSB.
+     - serious
+     - None kept: four attempts (design notes) left seed 4 failing.
+     - Row ``dnl``, open in ``signoff/pending``.

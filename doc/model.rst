@@ -28,10 +28,11 @@ Sampler
 DAC
    A bit of ``dac_p`` going high moves C(i+2) of side P from VREF to ground and lowers top_p by
    attenuation x Wp(i+2) LSB, and a bit of ``dac_n`` lowers top_n by attenuation x Wn(i+2) LSB.
-   A conversion switches whichever side's top plate is higher, so the P-N mismatch of each
-   capacitor reaches the codes, although calibration stores the mean of the two sides. For
-   example, with Wp(2) = 240.2 and Wn(2) = 239.8, setting bit 0 of both sides lowers d by
-   attenuation x 0.4 LSB. The move starts ``launch_ns``
+   A conversion switches each capacitor on one side only, whichever top plate is higher, and
+   the calibration stores the mean of the two sides' weights; each capacitor's estimate is then
+   off by half its P-to-N difference with the same sign whichever side it switched, so the codes
+   all move by the same sum. For example, with Wp(2) = 240.2 and Wn(2) = 239.8, setting bit 0 of
+   both sides lowers d by attenuation x 0.4 LSB. The move starts ``launch_ns``
    after the falling clock edge on which the bit changed (at once if the bit changed later than
    that) and settles with ``tau_dac_ps``. Calibration resets hold d at 0 while ``cal_reset`` is
    high, and when it falls both plates keep their charge plus a kT/C draw, so every later move

@@ -82,8 +82,10 @@ for folder in sorted(glob.glob(os.path.join(spec, "model", "tt_sample_*"))):
             match = re.match(r"stored_w(\d+) (\S+)$", line.strip())
             if match:
                 stored[int(match.group(1))] = float(match.group(2))
-    total = sum(true[f"w{k}"] for k in range(2, 13))
-    errors.append([stored[k] - true[f"w{k}"] * 511.5 / total for k in range(2, 13)])
+    # the calibration stores the mean of the two sides' weights, so that mean is the true one
+    mean = {k: (true[f"wp{k}"] + true[f"wn{k}"]) / 2 for k in range(2, 13)}
+    total = sum(mean.values())
+    errors.append([stored[k] - mean[k] * 511.5 / total for k in range(2, 13)])
 if not errors:
     sys.exit(f"plots: no mismatch samples under {spec}/model")
 errors = np.array(errors)

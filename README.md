@@ -20,58 +20,79 @@ later in the search, and the controller measures its own MSB capacitor weights a
 
 ## Results
 
-Every figure below comes from the CI run of commit 1108283 (`.ci/run` on a clean clone, which
+Every figure below comes from the CI run of commit c6eabd4 (`.ci/run` on a clean clone, which
 runs `signoff run signoff/ligaro.toml` after the tests), from transistor simulations of the
 schematic leaf cells with the DAC core (`cdac`) drawn and extracted, at tt (1.2 V, 27 C), ss_hot
 (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), nominal capacitors and no
 mismatch unless a row says otherwise. The model rows come from the real-number model with its
 parameters from the same block decks, and the controller rows from its RTL and its routed
 netlist. The datasheet (`doc/datasheet.rst`) carries every row of the run. Rows that are not met
-or not built yet are listed in `signoff/pending`. The whole of `.ci/run` took 2,298 s on 8 cores in
-the CI run of commit 1108283 and 2,450 s in that of commit 6a1872b, against the aim of 30 minutes
-(`bench_time` in `signoff/pending`).
+or not built yet are listed in `signoff/pending`. The whole of `.ci/run` took 4,612 s in the
+landing check of commit c6eabd4, and 6,143 s in the run above, a fresh clone of the same commit
+pinned to six cores (`taskset -c 2-7`, empty HOME) while other runs shared the machine, against
+the aim of 30 minutes. Pinned to two cores (`taskset -c 0,1`), a fresh clone of the same commit
+had not finished after 195 minutes, with 12 of the model bench's 28 runs started, against the
+100 minutes allowed on two (`bench_time` in `signoff/pending`).
 
 | figure (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| line error, four DC inputs (convert) | at most 4 LSB | 0.6 | 1.8 | 1.395 | 0.6 |
+| line error, four DC inputs (convert) | at most 4 LSB | 0.6 | 1.8 | 0.921 | 0.6 |
 | codes at -100 and +100 % (convert) | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | 0, 1023 |
-| model against transistors, four DC inputs (convert) | | 0 LSB | 1 LSB | 1 LSB | 0 LSB |
-| DAC switch gates after the falling clock edge (convert) | at most 1.5 ns | 0.911 | 1.405 | 1.408 | 0.623 |
+| model against transistors, four DC inputs (convert) | at most 1 LSB | 0 | 1 | 0 | 0 |
+| DAC switch gates after the falling clock edge (convert) | at most 1.5 ns | 0.913 | 1.408 | 1.408 | 0.625 |
 | bridge-node margin (convert) | at least 0 V | 0.239 | 0.115 | 0.114 | 0.346 |
-| ENOB at -1 dBFS, 4.9 MHz, after calibration (model) | at least 9.2 bits | 9.39 | 9.29 | 9.44 | 9.45 |
-| sampler SFDR, 4.9 MHz, 2.0 Vppd (sampler) | at least 66 dB | 98.7 | 93.8 | 81.0 | 102.6 |
+| ENOB at -1 dBFS, 4.9 MHz, after calibration (model) | at least 9.2 bits | 9.52 | 9.44 | 9.54 | 9.56 |
+| sampler SFDR, 4.9 MHz, 2.0 Vppd (sampler) | at least 66 dB | 97.7 | 95.6 | 81.4 | 102.1 |
 | largest held gate voltage of a sampler device (bootstrap_stress) | at most 1.32 V | 1.212 | 1.096 | 1.093 | 1.334 (missed) |
 | lowest boosted gate drive (bootstrap_stress) | at least 0.75 V | 0.960 | 0.876 | 0.877 | 1.035 |
-| DAC time constant (dac_step) | at most 250 ps | 94 | 262 (missed) | 239 | 57 |
-| smallest break-before-make gap (bpdrv) | at least 30 ps | 81 | 131 | 139 | 54 |
+| DAC time constant (dac_step) | at most 250 ps | 87 | 186 | 182 | 54 |
+| smallest break-before-make gap (bpdrv) | at least 30 ps | 81 | 131 | 140 | 54 |
 | slowest driver launch (bpdrv) | at most 500 ps | 280 | 446 | 451 | 183 |
-| comparator input noise, from .noise (comparator_noise) | at most 586 uV rms | 300 | 390 | 273 | 258 |
-| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.210 | 0.267 (missed) | 0.178 | 0.187 |
+| comparator input noise, from .noise (comparator_noise) | at most 586 uV rms | 195 | 245 | 182 | 167 |
+| comparator noise at the converter's input (comparator_noise) | at most 0.25 LSB rms | 0.134 | 0.166 | 0.117 | 0.119 |
+| preamplifier DC gain (comparator_noise) | | 5.94 | 5.88 | 6.07 | 5.75 |
 | wrong late decisions after large residues (comparator_recovery) | 0 | 0 | 0 | 0 | 0 |
 | comparator hold errors (comparator_hold) | 0 | 0 | 0 | 0 | 0 |
-| bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 546 | 589 | 1173 | 391 |
-| preamplifier tail current (startup) | 15 to 58 uA | 40.8 | 54.3 | 16.5 | 41.9 |
+| C7 and C2 shots on transistors against the model (calibration_shots) | at most 0.375 LSB | 0.219 | 0.278 | 1.877 (missed) | 0.177 |
+| bias start-up after a 1 us supply ramp (startup) | at most 2000 ns | 586 | 677 | 1046 | 431 |
+| preamplifier tail current (startup) | 15 to 58 uA | 41.5 | 47.6 | 24.3 | 40.1 |
 
 | figure (bench), tt | limit | result |
 |---|---|---|
-| ENOB over 8 mismatch seeds (model) | at least 9.2 bits | 9.38 to 9.47 |
-| largest DNL over 8 mismatch seeds, ramp with 512 hits a code (model) | at most 0.6 LSB | 0.44 to 0.52 |
+| ENOB over 8 mismatch seeds (model) | at least 9.2 bits | 9.43 to 9.55 |
+| largest DNL over 8 mismatch seeds, ramp with 512 hits a code (model) | at most 0.6 LSB | 0.44 to 0.62 (missed at seed 4) |
 | missing codes over 8 mismatch seeds (model) | 0 | 0 |
-| ENOB, stretch (model) | at least 9.5 bits | 9.29 to 9.45 over the corners (missed, stretch) |
-| line error at 20 MS/s, 320 MHz (convert_fast) | at most 4 LSB (stretch) | 1.502 |
-| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -5.73 to 5.83 mV (2 missed) |
-| LSB-segment weight errors over 8 mismatch seeds (dac_weights) | at most 0.1 LSB | 0.004 to 0.014 |
+| ENOB, stretch (model) | at least 9.5 bits | 9.44 to 9.56 over the corners (missed at ss_hot, stretch) |
+| line error at 20 MS/s, 320 MHz (convert_fast) | at most 4 LSB (stretch) | 1.504 |
+| comparator offset over 8 mismatch seeds (comparator_offset) | within 5 mV | -2.45 to 2.42 mV |
+| LSB-segment weight errors over 8 mismatch seeds, both sides (dac_weights) | at most 0.1 LSB | 0.006 to 0.017 |
 | calibration from reset release to cal_done (logic) | at most 2000 cycles | 1906 |
 | failed checks of the logic bench (logic) | 0 | 0 |
 | unknown outputs after reset (logic) | 0 | 0 |
 | setup and hold slack, routed controller, worst corner (flow) | at least 0 | 0.034 ns, 0.075 ns |
 | route violations (flow) | 0 | 0 |
-| analog macro and routed controller at 10 MS/s (power) | at most 800 uW | 1411.8 uW (missed): analog 156.2, controller 1255.5 |
+| analog macro and routed controller at 10 MS/s (power) | at most 800 uW | 1412.4 uW (missed): analog 156.9, controller 1255.5 |
+
+The model is also held at 125 C with fast and typical transistors at both supply ends, where the
+comparator's bias current is highest, and over mismatch at the hot slow corner:
+
+| figure (model) | limit | result |
+|---|---|---|
+| ENOB at 125 C, ff_cold's transistors and passives, 1.08 and 1.32 V | at least 9.2 bits | 9.38, 9.38 |
+| ENOB at 125 C, typical transistors and passives, 1.08 and 1.32 V | at least 9.2 bits | 9.45, 9.44 |
+| ENOB over 8 mismatch seeds at ss_hot | at least 9.2 bits | 9.41 to 9.51 |
+| largest DNL over 8 mismatch seeds at ss_hot | at most 0.6 LSB | 0.44 to 0.57 |
+| missing codes over 8 mismatch seeds at ss_hot | 0 | 0 |
 
 The missed rows are in `signoff/pending` with their reasons: the power, the held gate voltage at
-ff_cold, the DAC time constant and the comparator noise at ss_hot, and the comparator offset over
-mismatch. The design notes (`doc/design_notes.rst`) keep each failure met on the way with its
-cause and fix, and the crossings of the specification's ranges are in `doc/crossings.rst`.
+ff_cold, the calibration shots at ss_cold, and the DNL at tt over mismatch, which misses at one
+of the 8 seeds, where the calibration's noise leaves one weight 0.055 LSB light. The
+pending list also holds our own open items (the end codes at plus and minus 99.9 %, the clock
+fanout, the bench and model run times, the latch's power share, the dac bench's figures in the
+model, the whole-circuit start-up, the sampler's tracking filter in the model, and the tail current
+and held gate voltages at the crossings). The design notes (`doc/design_notes.rst`) keep each
+failure met on the way with its cause and fix, and the crossings of the specification's ranges are
+in `doc/crossings.rst`.
 
 ## Controller flow
 
@@ -80,7 +101,7 @@ cause and fix, and the crossings of the specification's ranges are in `doc/cross
 builds it before the sign-off. The flow repairs the slow and fast Liberty corners with a 5 %
 derate. Each routed corner is then timed in a session of its own by `flow/routed_timing.tcl`,
 with the design extracted afresh and its RC moved by 11 % towards the corner. The `flow` bench
-reads those reports. In the CI run of commit 1108283 `make flow` took 380 s on 4 cores.
+reads those reports. In the CI run of commit c6eabd4 `make flow` took 830 s on 4 cores.
 
 | figure (flow bench, routed, 5 % derate) | limit | slow (1.08 V, 125 C) | typical (1.2 V, 25 C) | fast (1.32 V, -40 C) |
 |---|---|---|---|---|
@@ -92,12 +113,14 @@ reads those reports. In the CI run of commit 1108283 `make flow` took 380 s on 4
 | clock edge to the DAC lines | at most 1.0 ns | 0.966 ns | 0.607 ns | 0.400 ns |
 | clock edge to `data`, `valid`, `cal_done` | | 1.819 ns | 1.129 ns | 0.726 ns |
 
-These figures come from the routed timing reports of the CI run of commit 1108283, which the
+These figures come from the routed timing reports of the CI run of commit c6eabd4, which the
 flow bench reads. The detailed router leaves no violation. 357 registers are placed, 34 of them clocked every cycle and
 the rest behind four `sg13g2_lgcp_1` gates (sequencer, weights, code snapshot and output). The
 delays count from the clock edge at the `clk` port, clock tree included. The outputs to the
-analog macro have 1.0 ns after either clock edge and no port buffer of their own, and the
-comparator's decision arrives 1.2 ns after the rising edge and is taken on the falling one. The
+analog macro have 1.0 ns after either clock edge and no port buffer of their own. The
+constraints take the comparator's decision 1.2 ns after the rising edge, and the controller takes
+it on the falling one. comparator_hold gives up to 1.63 ns at ss_cold, which the 0.66 ns of setup
+slack of the path from `comp` at slow covers. The
 code has four cycles from the copied decisions and the weights, and the weights two cycles to the
 sums that the calibration takes ahead of each write. `rst_n` and `cal_skip` keep a bound of one
 period and have no hold check, because the first enters the reset synchroniser and the second is
@@ -140,19 +163,19 @@ four DC inputs on the bottom plates, applies the switching pattern of its nomina
 reads the held top-plate difference. It then steps each capacitor at mid-scale for its weight,
 scaled so that one side's weights add up to 511.5 LSB. Side n and side p agree within 0.001 LSB.
 
-| figure (dac bench, extracted core, CI run of commit 6a1872b) | limit | tt | ss_hot | ss_cold | ff_cold |
+| figure (dac bench, extracted core, CI run of commit c6eabd4) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | line error of the four patterns | at most 4 LSB | 0.40 | 0.38 | 0.38 | 0.43 |
 | C2, C3, C4 (LSB) | | 241.0, 119.8, 69.9 | 241.2, 119.8, 69.8 | 240.8, 119.8, 69.9 | 240.9, 119.8, 69.9 |
-| C5, C6, C7 (LSB) | | 39.96, 19.96, 10.00 | 39.89, 19.91, 9.98 | 39.99, 19.98, 10.01 | 40.00, 19.98, 10.02 |
-| C8, C9, C10, C11, C12 (LSB) | | 4.744, 2.853, 1.898, 0.955, 0.477 | 4.747, 2.854, 1.900, 0.955, 0.477 | 4.766, 2.866, 1.907, 0.959, 0.479 | 4.733, 2.847, 1.894, 0.953, 0.476 |
+| C5, C6, C7 (LSB) | | 39.96, 19.96, 10.00 | 39.89, 19.91, 9.97 | 39.99, 19.98, 10.01 | 40.00, 19.98, 10.02 |
+| C8, C9, C10, C11, C12 (LSB) | | 4.744, 2.853, 1.899, 0.955, 0.477 | 4.747, 2.854, 1.900, 0.955, 0.477 | 4.766, 2.866, 1.907, 0.959, 0.479 | 4.733, 2.847, 1.894, 0.953, 0.476 |
 | LSB segment's redundancy beyond C7, nominally 2 | | 1.40 | 1.43 | 1.45 | 1.36 |
 | top-plate difference per volt of input | | 0.727 | 0.772 | 0.786 | 0.677 |
 
 The extraction gives 43.2 fF of wiring on each top plate and 68.4 fF on each bridge node. The
 bridge node's wiring makes the LSB segment about 5 % light, which the redundancy at decision 6
 absorbs and the calibration's scaling removes. Every bench of `signoff/ligaro.toml` simulates the
-extracted array; in the same CI run the sampler bench at tt reads 551 fF on each top plate.
+extracted array; in the same CI run the sampler bench at tt reads 583 fF on each top plate.
 
 ## Ports
 
@@ -239,24 +262,36 @@ missing codes. The `model` bench takes its weights, attenuation, comparator offs
 time constant and timing from the block decks at the same corner and seed, on the extracted
 array. `doc/model.rst` gives its equations, parameters and plusargs.
 
-After calibration the model meets every row it serves. These figures come from the CI run of
-commit 1108283 (block figures from the extracted array, the controller RTL in Verilator,
-cal_skip low; the model prints 1907 rising edges from its release of rst_n to cal_done, where
-the logic bench counts 1906 cycles):
+After calibration the model misses one row of the specification, the DNL over the mismatch
+seeds at tt, and the stretch row of 9.5 bits at ss_hot (below). These figures come from the CI
+run of commit c6eabd4 (block figures from the extracted array, each side
+with its own DAC weights, the controller RTL in Verilator, cal_skip low; the model prints 1907
+rising edges from its release of rst_n to cal_done, where the logic bench counts 1906 cycles):
 
-| figure (model) | limit | tt | ss_hot | ss_cold | ff_cold | tt, 8 mismatch seeds |
-|---|---|---|---|---|---|---|
-| ENOB at -1 dBFS, 4.9 MHz, 8,192 points | at least 9.2 bits | 9.39 | 9.29 | 9.44 | 9.45 | 9.38 to 9.47 |
-| largest DNL, ramp with noise off | at most 0.6 LSB | 0.44 | 0.44 | 0.45 | 0.50 | 0.44 to 0.52 |
-| missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| codes at -99.9 and +99.9 % of full scale | 0 and 1023 (plan's review) | 0, 1022 | 0, 1022 | 0, 1022 | 0, 1022 | 0 to 5, 1018 to 1023 |
+| figure (model) | limit | tt | ss_hot | ss_cold | ff_cold | tt, 8 mismatch seeds | ss_hot, 8 mismatch seeds |
+|---|---|---|---|---|---|---|---|
+| ENOB at -1 dBFS, 4.9 MHz, 8,192 points | at least 9.2 bits | 9.52 | 9.44 | 9.54 | 9.56 | 9.43 to 9.55 | 9.41 to 9.51 |
+| largest DNL, ramp with noise off | at most 0.6 LSB | 0.44 | 0.45 | 0.44 | 0.45 | 0.44 to 0.62 (missed) | 0.44 to 0.57 |
+| missing codes | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| codes at -99.9 and +99.9 % of full scale | 0 and 1023 (plan's review) | 0, 1022 | 0, 1022 | 0, 1022 | 0, 1022 | 0 to 2, 1021 to 1023 | 0 to 3, 1021 to 1023 |
 
-The conversion resolves half an LSB inside, so each code edge lands on a threshold up to a
-quarter LSB from its ideal place and the DNL sits near 0.44 LSB even with exact weights; the
-weights are held in 1/32 LSB so that their rounding adds little to it (design notes, Model). The
-stretch row `enob_stretch` (9.5 bits) is missed at every corner, by 0.05 to 0.21 bit. With the
-nominal weights (cal_skip high) the same bench gave 9.03 bits at tt before the calibration was
-built, and 9.51 with ideal weights, so calibration recovers most of the half bit that the LSB
+At 125 C the model gives 9.38 bits with ff_cold's transistors and passives at either supply end
+and 9.44 to 9.45 bits with typical ones (row `enob_hot`).
+
+The DNL over the mismatch seeds at tt misses: it reads more than 0.6 LSB at seed 4. The
+conversion's last switched step, C12, is 0.48 LSB on the input's scale, so each code edge lands
+on a threshold up to 0.24 LSB from its ideal place, and with exact weights the DNL is 0.40 to
+0.51 LSB over the 8 seeds. An error of a few hundredths of an LSB in one stored weight can then
+move a code edge by half a step: at seed 4 the calibration stores W5 0.055 LSB light, and that
+alone takes the DNL from 0.44 to 0.62 LSB. The weights' error is the calibration's comparator and
+kT/C noise; a replay of the calibration in Python, outside the project, with the seeds' own noise puts 5.5 % of calibrations over
+the 8 seeds at tt above 0.6 LSB, and 1.5 % at ss_hot. The mean of each capacitor's P and N
+weights, which the calibration stores, moves every code by the same amount and is not the cause.
+Four changes were tried, none lowered that share below 2.8 % or moved seed 4, and none was kept
+(design notes, Model). The weights are held in 1/32 LSB so that their rounding adds little. The
+stretch row `enob_stretch` (9.5 bits) is met at tt, ss_cold and ff_cold and missed by 0.06 bit at
+ss_hot. With the nominal weights (cal_skip high) the same bench gave 9.03 bits at tt before the
+calibration was built, and 9.51 with ideal weights, so calibration recovers most of the half bit that the LSB
 segment, 4.2 % light, and the MSB weights cost. The end codes miss by one code without mismatch:
 weights scaled to 511.5 give a gain of 511.5/512, so code 1023 needs +99.95 % of full scale
 (design notes, Model), and the comparator offset shifts every code under mismatch. That row stays
