@@ -108,7 +108,7 @@ fast, tt's typical).
 
 Four rows of the specification are missed in that run: the power at tt, the held gate voltage
 of the sampler at ff_cold, the calibration shots on transistors at ss_cold, and the DNL over the
-mismatch seeds at tt, which exceeds 0.6 LSB at one of the 8 seeds (0.623 LSB at seed 4, where
+mismatch seeds at tt, which exceeds 0.6 LSB at one of the 8 seeds (model, 0.623 LSB at seed 4, where
 the calibration's noise leaves one stored weight 0.055 LSB light). Over the seeds at ss_hot the
 DNL is within the limit.
 

@@ -274,14 +274,72 @@ unless the row says otherwise, and the runs are named in the README's results.
      - convert, convert_fast and power share ``benches/converter.inc``, and the bootstrap fault
        fails the gate-drive row of ``bootstrap_stress``.
      - The fault entry in ``signoff/ligaro.toml``, and the CI run time given in the README.
+
+Findings of the review of the built specification
+-------------------------------------------------
+
+The converter as it stood at commit bfcc88d was reviewed by reading and by runs of its own. None
+of these fixes is built yet; each item stands in ``signoff/pending`` under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 21
+     - The power bench reads the controller from OpenSTA's propagated activity and its Liberty
+       reading of a flip-flop with static data, both likely high, and the clock tree is oversized.
+     - serious
+     - Not built.
+     - Nothing yet: no gate-level activity and no transistor check of OpenSTA's figure for a
+       cell (``review_power_reading``).
+   * - 22
+     - The 4 um calibration resets leak into the held top plates at fast, 125 C.
+     - serious
+     - Not built.
+     - Nothing yet: no top-plate leakage figure (``review_reset_leakage``).
+   * - 23
+     - The sampler row reads C2's bottom plate when the top plates open, not the charge held.
+     - serious
+     - Not built.
+     - Nothing yet: ``sampler`` still reads that plate (``review_sampler_held_charge``).
+   * - 24
+     - A comparator still dead after the 448-cycle wait is calibrated as if it answered.
+     - serious
+     - Not built.
+     - Nothing yet: the logic bench's dead comparator recovers within the wait
+       (``review_comparator_alive``).
+   * - 25
+     - CI is too slow to land safely on two cores.
+     - serious
+     - Not built.
+     - Nothing yet: the two-core run took over 195 minutes (README, Results; ``bench_time``).
+
+Findings of our own runs
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
      - At 125 C with fast or typical transistors the bleeds left saturation, the preamplifier gain
        fell to 1.5 and ENOB to 9.05 bits.
      - serious
      - rppd bias resistor, pair bulks on vdd, 4/2 um diodes.
      - Rows ``enob_hot`` and, at ss_hot over 8 seeds, ``dnl_hot_mismatch``.
-   * - 22
-     - At tt seed 4 calibration noise leaves W5 0.055 LSB light and DNL reaches 0.62 LSB.
+   * - 27
+     - At tt seed 4 calibration noise leaves W5 0.055 LSB light and DNL reaches 0.62 LSB
+       (model, CI run of commit c6eabd4).
      - serious
      - None kept: four attempts (design notes) left seed 4 failing.
      - Row ``dnl``, open in ``signoff/pending``.

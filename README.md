@@ -90,7 +90,9 @@ of the 8 seeds, where the calibration's noise leaves one weight 0.055 LSB light.
 pending list also holds our own open items (the end codes at plus and minus 99.9 %, the clock
 fanout, the bench and model run times, the latch's power share, the dac bench's figures in the
 model, the whole-circuit start-up, the sampler's tracking filter in the model, and the tail current
-and held gate voltages at the crossings). The design notes (`doc/design_notes.rst`) keep each
+and held gate voltages at the crossings) and four findings of the review of the built specification
+not built yet (the controller's power reading, the calibration resets' leakage at 125 C, the
+sampler row's held charge, and a check that the comparator answers). The design notes (`doc/design_notes.rst`) keep each
 failure met on the way with its cause and fix, and the crossings of the specification's ranges are
 in `doc/crossings.rst`.
 
@@ -278,17 +280,17 @@ rising edges from its release of rst_n to cal_done, where the logic bench counts
 At 125 C the model gives 9.38 bits with ff_cold's transistors and passives at either supply end
 and 9.44 to 9.45 bits with typical ones (row `enob_hot`).
 
-The DNL over the mismatch seeds at tt misses: it reads more than 0.6 LSB at seed 4. The
+The DNL over the mismatch seeds at tt misses: it reads 0.623 LSB at seed 4 (model, CI run of
+commit c6eabd4). The
 conversion's last switched step, C12, is 0.48 LSB on the input's scale, so each code edge lands
 on a threshold up to 0.24 LSB from its ideal place, and with exact weights the DNL is 0.40 to
 0.51 LSB over the 8 seeds. An error of a few hundredths of an LSB in one stored weight can then
 move a code edge by half a step: at seed 4 the calibration stores W5 0.055 LSB light, and that
 alone takes the DNL from 0.44 to 0.62 LSB. The weights' error is the calibration's comparator and
-kT/C noise; a replay of the calibration in Python, outside the project, with the seeds' own noise puts 5.5 % of calibrations over
-the 8 seeds at tt above 0.6 LSB, and 1.5 % at ss_hot. The mean of each capacitor's P and N
-weights, which the calibration stores, moves every code by the same amount and is not the cause.
-Four changes were tried, none lowered that share below 2.8 % or moved seed 4, and none was kept
-(design notes, Model). The weights are held in 1/32 LSB so that their rounding adds little. The
+kT/C noise; a replay of the calibration in Python, outside the project, with the seeds' own
+noise puts 5.5 % of calibrations over the 8 seeds at tt above 0.6 LSB, and 1.5 % at ss_hot
+(design notes, Model). The weights are
+held in 1/32 LSB so that their rounding adds little. The
 stretch row `enob_stretch` (9.5 bits) is met at tt, ss_cold and ff_cold and missed by 0.06 bit at
 ss_hot. With the nominal weights (cal_skip high) the same bench gave 9.03 bits at tt before the
 calibration was built, and 9.51 with ideal weights, so calibration recovers most of the half bit that the LSB
